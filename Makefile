@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup netlists test check convert sine clean
+.PHONY: all setup netlists test check convert sine spread clean
 
 all: netlists
 
@@ -38,6 +38,9 @@ convert: setup netlists
 
 sine: setup netlists
 	signoff sim benches/long.toml sine --corner tt
+
+spread:
+	$(PYTHON) benches/record_spread.py
 
 clean:
 	rm -rf build
