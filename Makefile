@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup netlists test check convert sine clean
+.PHONY: all setup netlists layout test check convert sine clean
 
 all: netlists
 
@@ -19,6 +19,16 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	@test -s $@ || { cat build/cells/$*.log; exit 1; }
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+/+/' -e '/^\.end$$/d' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := ota1
+
+# magic writes the kit's device cells beside each layout, so it runs inside build/layout
+layout:
+	@mkdir -p build/layout
+	cd build/layout && CELLS="$(LAYOUTS)" magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/build.tcl >build.log 2>&1 \
+		|| { tail -20 build/layout/build.log; exit 1; }
+	@for cell in $(LAYOUTS); do test -s build/layout/$$cell.gds || { echo "build/layout/$$cell.gds: not written"; exit 1; }; done
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -1,0 +1,169 @@
+# channel routing: every net has a metal3 track in the left or right channel,
+# and every device terminal reaches it on a metal2 strap at its own height
+
+proc channel_setup {left_x right_x pitch left_nets right_nets} {
+    global channel
+    set channel [dict create]
+    set k 0
+    foreach net $left_nets {
+        if {$net ne "-"} {
+            dict set channel left $net [expr {$left_x - $k * $pitch}]
+        }
+        incr k
+    }
+    set k 0
+    foreach net $right_nets {
+        if {$net ne "-"} {
+            dict set channel right $net [expr {$right_x + $k * $pitch}]
+        }
+        incr k
+    }
+    dict set channel reach [dict create]
+}
+
+proc track_x {side net} {
+    global channel
+    return [dict get $channel $side $net]
+}
+
+proc reach {side net y} {
+    global channel
+    set key [list $side $net]
+    set spans [dict get $channel reach]
+    if {[dict exists $spans $key]} {
+        lassign [dict get $spans $key] y1 y2
+        set y1 [expr {min($y1, $y)}]
+        set y2 [expr {max($y2, $y)}]
+    } else {
+        set y1 $y
+        set y2 $y
+    }
+    dict set channel reach $key [list $y1 $y2]
+}
+
+# slots for source and drain straps inside the diffusion, one net after another
+proc slots {placed count} {
+    lassign [lindex [dict get $placed columns] 0] xc y1 y2
+    set low [expr {$y1 + 10}]
+    set high [expr {$y2 - 10}]
+    set pitch 200
+    set height 100
+    set number [expr {($high - $low + $pitch - $height) / $pitch}]
+    if {$number < $count} {
+        error "no room for $count straps in [dict get $placed name]"
+    }
+    set margin [expr {($high - $low - ($number - 1) * $pitch - $height) / 2}]
+    set result {}
+    for {set k 0} {$k < $number} {incr k} {
+        set ylow [expr {$low + $margin + $k * $pitch}]
+        lappend result [list $ylow [expr {$ylow + $height}]]
+    }
+    return $result
+}
+
+# terminals: a list of {net columns ?side?} in strap order; body is the net of
+# the ring, tied on every strap of that net or on its own strap below
+proc wire_device {placed side terminals gate_net gate_side body} {
+    set count [llength $terminals]
+    set slots [slots $placed $count]
+    set body_done 0
+    lassign [dict get $placed ring] rx1 ry1 rx2 ry2
+    set ring_x [expr {$side eq "left" ? $rx1 : $rx2}]
+    set k 0
+    foreach slot $slots {
+        lassign [lindex $terminals [expr {$k % $count}]] net columns exit
+        if {$exit eq ""} {
+            set exit $side
+        }
+        lassign $slot y1 y2
+        set x [track_x $exit $net]
+        strap $placed $columns $y1 $y2 $x
+        via2 $x [expr {($y1 + $y2) / 2}]
+        reach $exit $net [expr {($y1 + $y2) / 2}]
+        if {$net eq $body} {
+            via1 $ring_x [expr {($y1 + $y2) / 2}] 100
+            set body_done 1
+        }
+        incr k
+    }
+    ring_sides $placed
+
+    if {!$body_done} {
+        set y_diff [lindex [lindex [dict get $placed columns] 0] 1]
+        set y [expr {($y_diff + $ry1) / 2}]
+        via1 $ring_x $y 52
+        stub $ring_x $y [track_x $side $body] 32
+        reach $side $body $y
+    }
+
+    if {$gate_net ne ""} {
+        set fingers {}
+        for {set f 0} {$f < [llength [dict get $placed $gate_side]]} {incr f} {
+            lappend fingers $f
+        }
+        lassign [gate_bar $placed $gate_side $fingers] gx1 gy1 gx2 gy2
+        set y [expr {($gy1 + $gy2) / 2}]
+        set gx [expr {$side eq "left" ? $gx1 + 32 : $gx2 - 32}]
+        via1 $gx $y 52
+        stub $gx $y [track_x $side $gate_net] 32
+        reach $side $gate_net $y
+    }
+}
+
+# gate pads of single fingers brought to metal2, for interdigitated devices
+proc finger_gates {placed side fingers net x_track} {
+    set pads [dict get $placed $side]
+    set xs [list $x_track]
+    foreach f $fingers {
+        lassign [lindex $pads $f] x1 y1 x2 y2
+        if {$side eq "top"} {
+            set py1 [expr {$y1 - 6}]
+            set py2 [expr {$py1 + 64}]
+        } else {
+            set py2 [expr {$y2 + 6}]
+            set py1 [expr {$py2 - 64}]
+        }
+        rect metal1 [expr {$x1 - 12}] $py1 [expr {$x2 + 12}] $py2
+        set xc [expr {($x1 + $x2) / 2}]
+        via1 $xc [expr {($py1 + $py2) / 2}] 52
+        lappend xs [expr {$xc - 32}] [expr {$xc + 32}]
+    }
+    set y [expr {($py1 + $py2) / 2}]
+    rect metal2 [tcl::mathfunc::min {*}$xs] $py1 [tcl::mathfunc::max {*}$xs] $py2
+    via2 $x_track $y
+    return $y
+}
+
+# tracks, and the buses that join a net's two tracks below the devices
+proc finish_channels {bus_y bus_pitch ports} {
+    global channel
+    set shared {}
+    dict for {net x} [dict get $channel left] {
+        if {[dict exists $channel right $net]} {
+            lappend shared $net
+        }
+    }
+    set y $bus_y
+    foreach net $shared {
+        set xl [track_x left $net]
+        set xr [track_x right $net]
+        rect metal2 $xl [expr {$y - 50}] $xr [expr {$y + 50}]
+        via2 $xl $y
+        via2 $xr $y
+        reach left $net $y
+        reach right $net $y
+        set y [expr {$y - $bus_pitch}]
+    }
+    set labelled {}
+    dict for {key span} [dict get $channel reach] {
+        lassign $key side net
+        lassign $span y1 y2
+        set x [track_x $side $net]
+        track $x [expr {$y1 - 100}] [expr {$y2 + 100}]
+        if {$net in $ports && $net ni $labelled} {
+            pin $net metal3 [expr {$x - 80}] [expr {$y1 - 100}] [expr {$x + 80}] [expr {$y2 + 100}]
+            lappend labelled $net
+        }
+    }
+    return $y
+}
