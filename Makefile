@@ -21,13 +21,13 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := ota1
+LAYOUTS := ota1 cmfb
 
 # magic writes the kit's device cells beside each layout, so it runs inside build/layout
 layout:
 	@mkdir -p build/layout
 	cd build/layout && CELLS="$(LAYOUTS)" magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/build.tcl >build.log 2>&1 \
-		|| { tail -20 build/layout/build.log; exit 1; }
+		|| { tail -20 build.log; exit 1; }
 	@for cell in $(LAYOUTS); do test -s build/layout/$$cell.gds || { echo "build/layout/$$cell.gds: not written"; exit 1; }; done
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

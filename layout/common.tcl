@@ -92,7 +92,7 @@ proc device {type args} {
     }
     dict set info extent [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
         [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
-    foreach layer {mimcap metal4 metal3} {
+    foreach layer {mimcapcontact via3} {
         if {[dict exists $geometry $layer]} {
             dict set info $layer [dict get $geometry $layer]
         }
@@ -145,10 +145,6 @@ proc via1 {x y {height 52}} {
 proc via2 {x y} {
     rect via2 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
     rect metal2 [expr {$x - 50}] [expr {$y - 32}] [expr {$x + 50}] [expr {$y + 32}]
-}
-
-proc via3 {x y} {
-    rect via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
 }
 
 proc via4 {x y} {
@@ -210,4 +206,10 @@ proc pin {name layer x1 y1 x2 y2} {
     box $x1 $y1 $x2 $y2
     label $name c $layer
     port make
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x - 32}] [expr {$y - 38}] [expr {$x + 32}] [expr {$y + 38}]
+    rect metal4 [expr {$x - 34}] [expr {$y - 34}] [expr {$x + 34}] [expr {$y + 34}]
+    rect via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
 }

@@ -167,3 +167,62 @@ proc finish_channels {bus_y bus_pitch ports} {
     }
     return $y
 }
+
+# a minimum device has room for one strap in its diffusion: the column
+# nearer the channel takes it, the other column rises above the ring
+proc wire_small {placed side outer_net inner_net gate_net body} {
+    set columns [dict get $placed columns]
+    if {$side eq "left"} {
+        set outer 0
+        set inner 1
+    } else {
+        set outer 1
+        set inner 0
+    }
+    lassign [dict get $placed ring] rx1 ry1 rx2 ry2
+    set ring_x [expr {$side eq "left" ? $rx1 : $rx2}]
+
+    lassign [lindex $columns $outer] xc y1 y2
+    set y [expr {($y1 + $y2) / 2}]
+    set x [track_x $side $outer_net]
+    strap $placed $outer [expr {$y - 26}] [expr {$y + 26}] $x
+    via2 $x $y
+    reach $side $outer_net $y
+
+    lassign [lindex $columns $inner] xc y1 y2
+    set y [expr {$ry2 + 80}]
+    rect metal1 [expr {$xc - 23}] [expr {$y2 - 10}] [expr {$xc + 23}] $y
+    via1 $xc $y 52
+    stub $xc $y [track_x $side $inner_net] 32
+    reach $side $inner_net $y
+
+    ring_sides $placed
+    set y [expr {$ry2 - 40}]
+    via1 $ring_x $y 52
+    stub $ring_x $y [track_x $side $body] 32
+    reach $side $body $y
+
+    lassign [gate_bar $placed bottom {0}] gx1 gy1 gx2 gy2
+    set y [expr {($gy1 + $gy2) / 2}]
+    set gx [expr {($gx1 + $gx2) / 2}]
+    via1 $gx $y 52
+    stub $gx $y [track_x $side $gate_net] 32
+    reach $side $gate_net $y
+}
+
+# a capacitor's top plate goes to the left channel and its bottom plate,
+# brought up to metal4 at its right edge, to the right channel
+proc wire_capacitor {placed info top_net bottom_net} {
+    set x0 [dict get $placed x]
+    set y0 [dict get $placed y]
+    lassign [lindex [dict get $info mimcapcontact] 0] px1 py1 px2 py2
+    lassign [lindex [dict get $info via3] 0] vx1 vy1 vx2 vy2
+    set x [track_x left $top_net]
+    rect metal4 $x [expr {$y0 - 40}] [expr {$x0 + $px1}] [expr {$y0 + 40}]
+    via3 $x $y0
+    reach left $top_net $y0
+    set x [track_x right $bottom_net]
+    rect metal4 [expr {$x0 + $vx2}] [expr {$y0 - 40}] $x [expr {$y0 + 40}]
+    via3 $x $y0
+    reach right $bottom_net $y0
+}

@@ -1,0 +1,57 @@
+# one row a device pair, the left device wired to the left channel and the
+# right one to the right channel
+proc place_pair {y_top left right names} {
+    set top 0
+    set bottom 0
+    foreach info [list $left $right] {
+        lassign [dict get $info extent] x1 y1 x2 y2
+        set top [expr {max($top, $y2)}]
+        set bottom [expr {min($bottom, $y1)}]
+    }
+    set y [expr {$y_top - $top - 200}]
+    set placed [list \
+        [place $left [lindex $names 0] [expr {-200 - [half_width $left]}] $y] \
+        [place $right [lindex $names 1] [expr {200 + [half_width $right]}] $y]]
+    return [list $placed [expr {$y + $bottom - 400}]]
+}
+
+proc cmfb {} {
+    open_cell cmfb
+    set small {w 0.42 nf 1 topc 0 viagl 100 viagr 100}
+    set nswitch [device sky130_fd_pr__nfet_01v8_lvt l 0.15 {*}$small]
+    set pswitch [device sky130_fd_pr__pfet_01v8_lvt l 0.35 {*}$small]
+    set capacitor [device sky130_fd_pr__cap_mim_m3_1 w 6.9 l 6.9]
+
+    # transmission gates: nfet, pfet, the two nets they join, nfet gate
+    set gates {
+        xm1 xm2 outerp vcm p2
+        xm3 xm4 innerp vbcm p2
+        xm5 xm6 outerp outp p1
+        xm7 xm8 innerp cmfb p1
+        xm9 xm10 outern vcm p2
+        xm11 xm12 innern vbcm p2
+        xm13 xm14 outern outn p1
+        xm15 xm16 innern cmfb p1
+    }
+    set half [expr {max([half_width $capacitor], 200 + 2 * max([half_width $nswitch], [half_width $pswitch]))}]
+    set left {outerp innerp outern innern vcm vbcm outp outn cmfb p1 p2 vss}
+    set right {outerp innerp outern innern vcm vbcm outp outn cmfb p1b p2b vdd}
+    channel_setup [expr {-$half - 400}] [expr {$half + 400}] 320 $left $right
+
+    set y 0
+    foreach {nname pname a b phase} $gates {
+        lassign [place_pair $y $nswitch $pswitch [list $nname $pname]] placed y
+        lassign $placed n p
+        wire_small $n left $a $b $phase vss
+        wire_small $p right $a $b ${phase}b vdd
+    }
+
+    foreach {name top bottom} {xc1 cmfb outp xc2 cmfb outn xc3 innerp outerp xc4 innern outern} {
+        lassign [place_row $y [list $capacitor] [list $name]] placed y
+        wire_capacitor [lindex $placed 0] $capacitor $top $bottom
+    }
+
+    finish_channels [expr {$y - 200}] 300 {outp outn cmfb p1 p1b p2 p2b vcm vbcm vdd vss}
+    select top cell
+    return cmfb
+}
