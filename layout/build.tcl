@@ -1,5 +1,5 @@
 set here [file normalize [file dirname [info script]]]
-foreach part {common route ota1 cmfb} {
+foreach part {common route ota1 cmfb capacitors} {
     source $here/$part.tcl
 }
 snap internal

@@ -1,0 +1,131 @@
+# unit capacitor arrays: the core pattern is surrounded by a ring of dummy
+# units. Below every row runs a gap with one metal2 line for each bottom
+# plate net of the row above and one metal5 line for each top plate net of
+# the row below; the lines end on spines at the sides of the array.
+
+proc capacitor_array {cell pattern units left_spines right_spines dummy} {
+    open_cell $cell
+    set unit [device sky130_fd_pr__cap_mim_m3_1 w 11.03 l 11.03]
+    lassign [dict get $unit extent] ux1 uy1 ux2 uy2
+    lassign [lindex [dict get $unit mimcapcontact] 0] px1 py1 px2 py2
+    lassign [lindex [dict get $unit via3] 0] vx1 vy1 vx2 vy2
+
+    # ring of dummies
+    set columns [expr {[llength [lindex $pattern 0]] + 2}]
+    set grid [list [lrepeat $columns D]]
+    foreach row $pattern {
+        lappend grid [list D {*}$row D]
+    }
+    lappend grid [lrepeat $columns D]
+    dict set units D [list $dummy $dummy]
+
+    set bottom_nets {}
+    foreach net [concat $left_spines $right_spines] {
+        if {$net ni {rp rn sump sumn}} {lappend bottom_nets $net}
+    }
+    set line_pitch 160
+    set top_pitch 640
+    set gap [expr {max([llength $bottom_nets] * $line_pitch, 2 * $top_pitch) + 400}]
+    set pitch_x [expr {$ux2 - $ux1 + 300}]
+    set pitch_y [expr {$uy2 - $uy1 + $gap}]
+    set x_first [expr {-($columns - 1) * $pitch_x / 2}]
+
+    set lines [dict create]
+    set r 0
+    foreach row $grid {
+        set y [expr {-$r * $pitch_y}]
+        set c 0
+        foreach label $row {
+            set x [expr {$x_first + $c * $pitch_x}]
+            set placed [place $unit c${label}_${r}_$c $x $y]
+            lassign [dict get $units $label] top bottom
+
+            # bottom plate down to its line in the gap below
+            set gap_top [expr {$y + $uy1}]
+            set line_y [expr {$gap_top - 200 - [lsearch $bottom_nets $bottom] * $line_pitch}]
+            rect metal3 [expr {$x - 80}] [expr {$line_y - 38}] [expr {$x + 80}] [expr {$gap_top + 20}]
+            via2 $x $line_y
+            dict lappend lines [list metal2 $bottom $line_y] $x
+
+            # top plate up to its line in the gap above, or onto the bottom plate
+            if {$label eq "D"} {
+                rect metal4 [expr {$x + $px2}] [expr {$y - 100}] [expr {$x + $vx1}] [expr {$y + 100}]
+            } else {
+                set xc [expr {$x + ($px1 + $px2) / 2}]
+                set gap_bottom [expr {$y + $uy2}]
+                set index [expr {$top in {rp sump} ? 0 : 1}]
+                set line_y [expr {$gap_bottom + 200 + 160 + $index * $top_pitch}]
+                rect metal4 [expr {$xc - 150}] [expr {$y + $py2 - 20}] [expr {$xc + 150}] [expr {$line_y + 118}]
+                via4 $xc $line_y
+                dict lappend lines [list metal5 $top $line_y] $xc
+            }
+            incr c
+        }
+        incr r
+    }
+
+    # spines: metal3 for bottom plate nets, metal5 for top plate nets
+    set array_left [expr {$x_first + $ux1}]
+    set array_right [expr {$x_first + ($columns - 1) * $pitch_x + $ux2}]
+    set spine_x [dict create]
+    set k 0
+    foreach net $left_spines {
+        dict set spine_x $net [expr {$array_left - 400 - $k * 500}]
+        incr k
+    }
+    set k 0
+    foreach net $right_spines {
+        dict set spine_x $net [expr {$array_right + 400 + $k * 500}]
+        incr k
+    }
+    set spans [dict create]
+    dict for {key xs} $lines {
+        lassign $key layer net y
+        set sx [dict get $spine_x $net]
+        set xs [lsort -integer $xs]
+        set half [expr {$layer eq "metal2" ? 50 : 160}]
+        set margin [expr {$layer eq "metal2" ? 100 : 200}]
+        if {$net in $left_spines} {
+            rect $layer [expr {$sx - $half}] [expr {$y - $half}] [expr {[lindex $xs end] + $margin}] [expr {$y + $half}]
+        } else {
+            rect $layer [expr {[lindex $xs 0] - $margin}] [expr {$y - $half}] [expr {$sx + $half}] [expr {$y + $half}]
+        }
+        if {$layer eq "metal2"} {
+            via2 $sx $y
+        }
+        dict lappend spans $net $y
+    }
+    dict for {net ys} $spans {
+        set sx [dict get $spine_x $net]
+        set ys [lsort -integer $ys]
+        if {$net in $bottom_nets} {
+            set box [list [expr {$sx - 80}] [expr {[lindex $ys 0] - 100}] [expr {$sx + 80}] [expr {[lindex $ys end] + 100}]]
+            rect metal3 {*}$box
+            pin $net metal3 {*}$box
+        } else {
+            set box [list [expr {$sx - 160}] [expr {[lindex $ys 0] - 160}] [expr {$sx + 160}] [expr {[lindex $ys end] + 160}]]
+            rect metal5 {*}$box
+            pin $net metal5 {*}$box
+        }
+    }
+    select top cell
+    return $cell
+}
+
+# p units on the left of each row and n units mirrored on the right, so that
+# both halves share one centroid
+proc int1_cs {} {
+    return [capacitor_array int1_cs {
+        {p1 p2 n2 n1}
+        {n2 n2 p2 p2}
+    } {p1 {rp lp1} p2 {rp lp2} n1 {rn ln1} n2 {rn ln2}} {vss lp1 lp2 rp} {ln1 ln2 rn} vss]
+}
+
+proc int1_ci {} {
+    return [capacitor_array int1_ci {
+        {p p n n}
+        {n n p p}
+        {p p n n}
+        {n n p p}
+    } {p {sump x1n} n {sumn x1p}} {vss x1n sump} {x1p sumn} vss]
+}
