@@ -41,8 +41,9 @@ proc reach {side net y} {
     dict set channel reach $key [list $y1 $y2]
 }
 
-# slots for source and drain straps inside the diffusion, one net after another
-proc slots {placed count} {
+# slots for source and drain straps in the middle of the diffusion, one net
+# after another; more straps would only add capacitance at these currents
+proc slots {placed count per_net} {
     lassign [lindex [dict get $placed columns] 0] xc y1 y2
     set low [expr {$y1 + 10}]
     set high [expr {$y2 - 10}]
@@ -52,6 +53,7 @@ proc slots {placed count} {
     if {$number < $count} {
         error "no room for $count straps in [dict get $placed name]"
     }
+    set number [expr {min($number, $count * $per_net)}]
     set margin [expr {($high - $low - ($number - 1) * $pitch - $height) / 2}]
     set result {}
     for {set k 0} {$k < $number} {incr k} {
@@ -63,9 +65,9 @@ proc slots {placed count} {
 
 # terminals: a list of {net columns ?side?} in strap order; body is the net of
 # the ring, tied on every strap of that net or on its own strap below
-proc wire_device {placed side terminals gate_net gate_side body} {
+proc wire_device {placed side terminals gate_net gate_side body {per_net 2}} {
     set count [llength $terminals]
-    set slots [slots $placed $count]
+    set slots [slots $placed $count $per_net]
     set body_done 0
     lassign [dict get $placed ring] rx1 ry1 rx2 ry2
     set ring_x [expr {$side eq "left" ? $rx1 : $rx2}]
