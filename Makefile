@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup netlists layout test check convert sine clean
+.PHONY: all setup netlists layout layout_image test check convert sine clean
 
 all: netlists
 
@@ -29,6 +29,11 @@ layout:
 	cd build/layout && CELLS="$(LAYOUTS)" magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/build.tcl >build.log 2>&1 \
 		|| { tail -20 build.log; exit 1; }
 	@for cell in $(LAYOUTS); do test -s build/layout/$$cell.gds || { echo "build/layout/$$cell.gds: not written"; exit 1; }; done
+
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout_image: layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout doc/int1_layout.png
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
