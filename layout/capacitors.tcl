@@ -1,8 +1,6 @@
-# unit capacitor arrays: the core pattern is surrounded by a ring of dummy
-# units. Below every row runs a gap with one metal2 line for each bottom
-# plate net of the row above and one metal5 line for each top plate net of
-# the row below; the lines end on spines at the sides of the array.
-
+# the gap below each row holds a metal2 line for every bottom plate net of
+# the row above and a metal5 line for every top plate net of the row below,
+# and the lines end on spines beside the array
 proc capacitor_array {cell pattern units left_spines right_spines dummy} {
     open_cell $cell
     set unit [device sky130_fd_pr__cap_mim_m3_1 w 11.03 l 11.03]
@@ -64,7 +62,7 @@ proc capacitor_array {cell pattern units left_spines right_spines dummy} {
         incr r
     }
 
-    # spines: metal3 for bottom plate nets, metal5 for top plate nets
+    # metal3 spines for bottom plates, metal5 for top plates
     set array_left [expr {$x_first + $ux1}]
     set array_right [expr {$x_first + ($columns - 1) * $pitch_x + $ux2}]
     set spine_x [dict create]

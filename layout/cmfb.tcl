@@ -1,20 +1,3 @@
-# one row a device pair, the left device wired to the left channel and the
-# right one to the right channel
-proc place_pair {y_top left right names} {
-    set top 0
-    set bottom 0
-    foreach info [list $left $right] {
-        lassign [dict get $info extent] x1 y1 x2 y2
-        set top [expr {max($top, $y2)}]
-        set bottom [expr {min($bottom, $y1)}]
-    }
-    set y [expr {$y_top - $top - 200}]
-    set placed [list \
-        [place $left [lindex $names 0] [expr {-200 - [half_width $left]}] $y] \
-        [place $right [lindex $names 1] [expr {200 + [half_width $right]}] $y]]
-    return [list $placed [expr {$y + $bottom - 400}]]
-}
-
 proc cmfb {} {
     open_cell cmfb
     set small {w 0.42 nf 1 topc 0 viagl 100 viagr 100}

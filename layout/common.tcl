@@ -101,12 +101,11 @@ proc device {type args} {
     return $info
 }
 
-# place a device with its centre at x y; the result carries absolute coordinates
+# place a device centred on x y and return its geometry in the cell's coordinates
 proc place {info name x y} {
     box $x $y $x $y
     getcell [dict get $info def] child 0 0 parent $x $y
-    select cell [lindex [cellname list instances] end]
-    catch {identify $name}
+    identify $name
     select clear
     set placed [dict create name $name x $x y $y]
     set columns {}
@@ -132,8 +131,8 @@ proc place {info name x y} {
     return $placed
 }
 
-# vias, each centred on a point
-# a via must sit inside both metals, each 30 nm beyond it on one axis
+# a via is centred on a point and must sit inside both metals, each 30 nm
+# beyond it on one axis
 proc via1 {x y {height 52}} {
     set y1 [expr {$y - $height / 2}]
     set y2 [expr {$y + $height / 2}]
@@ -151,8 +150,8 @@ proc via4 {x y} {
     rect via4 [expr {$x - 118}] [expr {$y - 118}] [expr {$x + 118}] [expr {$y + 118}]
 }
 
-# gate bar on the pads of the given fingers, widened away from the channel
-# so that a via fits; returns the bar
+# metal1 bar over the gate pads of the given fingers, widened away from the
+# diffusion so that a via fits
 proc gate_bar {placed side fingers} {
     set pads [dict get $placed $side]
     set xs {}
@@ -192,7 +191,7 @@ proc strap {placed indices y1 y2 x_end} {
     rect metal2 [tcl::mathfunc::min {*}$xs] $y1 [tcl::mathfunc::max {*}$xs] $y2
 }
 
-# metal3 track with a label, and a metal2 stub onto it
+# metal3 track, and a metal2 stub onto one
 proc track {x y1 y2} {
     rect metal3 [expr {$x - 80}] $y1 [expr {$x + 80}] $y2
 }

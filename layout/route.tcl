@@ -1,6 +1,58 @@
-# channel routing: every net has a metal3 track in the left or right channel,
-# and every device terminal reaches it on a metal2 strap at its own height
+proc columns_of {placed parity} {
+    set result {}
+    set count [llength [dict get $placed columns]]
+    for {set i $parity} {$i < $count} {incr i 2} {
+        lappend result $i
+    }
+    return $result
+}
 
+proc half_width {info} {
+    lassign [dict get $info extent] x1 y1 x2 y2
+    return [expr {max(-$x1, $x2)}]
+}
+
+# a row holds one centred device or a mirrored pair, 2 um apart
+proc row_half_width {infos} {
+    set info [lindex $infos 0]
+    if {[llength $infos] == 1} {
+        return [half_width $info]
+    }
+    return [expr {200 + 2 * [half_width $info]}]
+}
+
+proc place_row {y_top infos names} {
+    set info [lindex $infos 0]
+    lassign [dict get $info extent] x1 y1 x2 y2
+    set y [expr {$y_top - $y2}]
+    if {[llength $infos] == 1} {
+        set placed [list [place $info [lindex $names 0] 0 $y]]
+    } else {
+        set x [expr {200 + [half_width $info]}]
+        set placed [list [place $info [lindex $names 0] [expr {-$x}] $y] \
+                        [place $info [lindex $names 1] $x $y]]
+    }
+    return [list $placed [expr {$y + $y1 - 400}]]
+}
+
+# one row a device pair, the left device wired to the left channel and the
+# right one to the right channel
+proc place_pair {y_top left right names} {
+    set top 0
+    set bottom 0
+    foreach info [list $left $right] {
+        lassign [dict get $info extent] x1 y1 x2 y2
+        set top [expr {max($top, $y2)}]
+        set bottom [expr {min($bottom, $y1)}]
+    }
+    set y [expr {$y_top - $top - 200}]
+    set placed [list \
+        [place $left [lindex $names 0] [expr {-200 - [half_width $left]}] $y] \
+        [place $right [lindex $names 1] [expr {200 + [half_width $right]}] $y]]
+    return [list $placed [expr {$y + $bottom - 400}]]
+}
+
+# each net gets a metal3 track in the left or right channel
 proc channel_setup {left_x right_x pitch left_nets right_nets} {
     global channel
     set channel [dict create]
@@ -41,8 +93,8 @@ proc reach {side net y} {
     dict set channel reach $key [list $y1 $y2]
 }
 
-# slots for source and drain straps in the middle of the diffusion, one net
-# after another; more straps would only add capacitance at these currents
+# straps sit in the middle of the diffusion, two a net, because more would
+# only add capacitance at these currents
 proc slots {placed count per_net} {
     lassign [lindex [dict get $placed columns] 0] xc y1 y2
     set low [expr {$y1 + 10}]
@@ -63,8 +115,8 @@ proc slots {placed count per_net} {
     return $result
 }
 
-# terminals: a list of {net columns ?side?} in strap order; body is the net of
-# the ring, tied on every strap of that net or on its own strap below
+# terminals are {net columns ?side?} in strap order. The ring is tied to body
+# on that net's straps, or on a strap of its own below the diffusion.
 proc wire_device {placed side terminals gate_net gate_side body {per_net 2}} {
     set count [llength $terminals]
     set slots [slots $placed $count $per_net]
@@ -170,8 +222,8 @@ proc finish_channels {bus_y bus_pitch ports} {
     return $y
 }
 
-# a minimum device has room for one strap in its diffusion: the column
-# nearer the channel takes it, the other column rises above the ring
+# a narrow device has room for one strap in its diffusion, so the column
+# nearer the channel takes it and the other rises above the ring
 proc wire_small {placed side outer_net inner_net gate_net body} {
     set columns [dict get $placed columns]
     if {$side eq "left"} {
