@@ -77,3 +77,23 @@ Comparator decision reversed at ss_cold
 ---------------------------------------
 
 In the convert bench at ss_cold (cycle 271 of the run), the +0.5 FS comparator first raised hn, then about 3.5 ns after the strobe reversed to hp, which set plus while the -0.5 FS comparator had set minus. Both outputs were then high for a cycle, and the bench refused the count window. The reversal comes after p2 has risen and the summers have begun to reset their top plates to vcm while the strobe is still high. The StrongARM's internal drain nodes lost their reset devices when the cell was cut from 23 to 19 devices, and the latch was still regenerating slowly at ss_cold. This is open: the fix is either the drain reset devices back, or a decision latched before the summers reset.
+
+Via enclosure on device columns
+-------------------------------
+
+The first ota1 layout had 5472 Magic DRC errors of metal1 overlap of via1. A via1 of 0.26 µm had been painted on each 0.23 µm metal1 column of the kit's transistors, so metal1 did not enclose it. Every via is now drawn with its own metal1 and metal2, each 30 nm beyond the via on one axis.
+
+Straps on minimum-width switches
+--------------------------------
+
+The CMFB switches are 0.42 µm wide, which leaves no room for two straps in the diffusion, so one column takes a strap in the diffusion and the other rises above the guard ring to its own. The first layout made the lower strap 0.5 µm high. Its via metal reached the gate pad and the ring tie, which gave 112 Magic DRC errors of metal1 and metal2 spacing. That strap is now 0.26 µm high.
+
+MIM top plate contact
+---------------------
+
+The first CMFB layout failed LVS with outp, outn and cmfb shorted. Its script took the largest metal4 rectangle of the kit's MIM cell as the top plate, but that rectangle belongs to the strip that brings the bottom plate up to metal4, because the top plate's metal4 lies inside the MIM contact. The top plate is now reached at the MIM contact and the bottom plate at its via3.
+
+Fold-node wiring in ota1
+------------------------
+
+The first extraction of ota1 put 259 fF of wiring on foldp and 233 fF on foldn, against the 3 fF that the schematic estimates, and 159 fF on each output. Every device had a metal2 strap in each free slot of its diffusion, so each long sink carried about ten fold-node straps over its vss columns and out to the channel. Two straps a net and device bring the fold nodes to 111 and 104 fF and the outputs to 50 fF.
