@@ -119,11 +119,12 @@ proc int1_cs {} {
     } {p1 {rp lp1} p2 {rp lp2} n1 {rn ln1} n2 {rn ln2}} {vss lp1 lp2 rp} {ln1 ln2 rn} vss]
 }
 
+# sumn and x1p on the left, beside the same nets of ota1
 proc int1_ci {} {
     return [capacitor_array int1_ci {
-        {p p n n}
         {n n p p}
         {p p n n}
         {n n p p}
-    } {p {sump x1n} n {sumn x1p}} {vss x1n sump} {x1p sumn} vss]
+        {p p n n}
+    } {p {sump x1n} n {sumn x1p}} {vss x1p sumn} {x1n sump} vss]
 }
