@@ -21,7 +21,7 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := ota1 cmfb int1_cs int1_ci int1_switches
+LAYOUTS := ota1 cmfb int1_cs int1_ci int1_switches int1_core
 
 # magic writes the kit's device cells beside each layout, so it runs inside build/layout
 layout:
@@ -33,7 +33,7 @@ layout:
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 layout_image: layout
-	$(KLAYOUT_PYTHON) layout/plot.py build/layout doc/int1_layout.png
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/int1_core.gds doc/int1_layout.png
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -1,5 +1,5 @@
 set here [file normalize [file dirname [info script]]]
-foreach part {common route ota1 cmfb capacitors switches} {
+foreach part {common route ota1 cmfb capacitors switches assembly} {
     source $here/$part.tcl
 }
 snap internal

@@ -96,15 +96,20 @@ proc capacitor_array {cell pattern units left_spines right_spines dummy} {
     dict for {net ys} $spans {
         set sx [dict get $spine_x $net]
         set ys [lsort -integer $ys]
+        set side [expr {$net in $left_spines ? "left" : "right"}]
         if {$net in $bottom_nets} {
-            set box [list [expr {$sx - 80}] [expr {[lindex $ys 0] - 100}] [expr {$sx + 80}] [expr {[lindex $ys end] + 100}]]
-            rect metal3 {*}$box
-            pin $net metal3 {*}$box
+            set layer metal3
+            set half 80
+            set end 100
         } else {
-            set box [list [expr {$sx - 160}] [expr {[lindex $ys 0] - 160}] [expr {$sx + 160}] [expr {[lindex $ys end] + 160}]]
-            rect metal5 {*}$box
-            pin $net metal5 {*}$box
+            set layer metal5
+            set half 160
+            set end 160
         }
+        set box [list [expr {$sx - $half}] [expr {[lindex $ys 0] - $end}] [expr {$sx + $half}] [expr {[lindex $ys end] + $end}]]
+        rect $layer {*}$box
+        pin $net $layer {*}$box
+        terminal $net $side $layer {*}$box
     }
     select top cell
     return $cell

@@ -201,6 +201,20 @@ proc stub {x_from y x_track {half 50}} {
     via2 $x_track $y
 }
 
+# terminals and metal4 keepouts of each cell, for the level above
+set terminals [dict create]
+set keepouts [dict create]
+
+proc terminal {net side layer x1 y1 x2 y2} {
+    global terminals
+    dict lappend terminals [cellname list self] [list $net $side $layer $x1 $y1 $x2 $y2]
+}
+
+proc keepout {y1 y2} {
+    global keepouts
+    dict lappend keepouts [cellname list self] [list $y1 $y2]
+}
+
 proc pin {name layer x1 y1 x2 y2} {
     box $x1 $y1 $x2 $y2
     label $name c $layer

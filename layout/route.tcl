@@ -214,6 +214,7 @@ proc finish_channels {bus_y bus_pitch ports} {
         lassign $span y1 y2
         set x [track_x $side $net]
         track $x [expr {$y1 - 100}] [expr {$y2 + 100}]
+        terminal $net $side metal3 [expr {$x - 80}] [expr {$y1 - 100}] [expr {$x + 80}] [expr {$y2 + 100}]
         if {$net in $ports && $net ni $labelled} {
             pin $net metal3 [expr {$x - 80}] [expr {$y1 - 100}] [expr {$x + 80}] [expr {$y2 + 100}]
             lappend labelled $net
@@ -271,6 +272,7 @@ proc wire_capacitor {placed info top_net bottom_net} {
     set y0 [dict get $placed y]
     lassign [lindex [dict get $info mimcapcontact] 0] px1 py1 px2 py2
     lassign [lindex [dict get $info via3] 0] vx1 vy1 vx2 vy2
+    keepout [expr {$y0 - 40}] [expr {$y0 + 40}]
     set x [track_x left $top_net]
     rect metal4 $x [expr {$y0 - 40}] [expr {$x0 + $px1}] [expr {$y0 + 40}]
     via3 $x $y0
