@@ -26,6 +26,7 @@ LAYOUTS := ota1 cmfb int1_cs int1_ci int1_switches int1_core
 # magic writes the kit's device cells beside each layout, so it runs inside build/layout
 layout:
 	@mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/*.gds
 	cd build/layout && CELLS="$(LAYOUTS)" magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/build.tcl >build.log 2>&1 \
 		|| { tail -20 build.log; exit 1; }
 	@for cell in $(LAYOUTS); do test -s build/layout/$$cell.gds || { echo "build/layout/$$cell.gds: not written"; exit 1; }; done

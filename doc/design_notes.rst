@@ -96,4 +96,9 @@ The first CMFB layout failed LVS with outp, outn and cmfb shorted. Its script to
 Fold-node wiring in ota1
 ------------------------
 
-The first extraction of ota1 put 259 fF of wiring on foldp and 233 fF on foldn, against the 3 fF that the schematic estimates, and 159 fF on each output. Every device had a metal2 strap in each free slot of its diffusion, so each long sink carried about ten fold-node straps over its vss columns and out to the channel. Two straps a net and device bring the fold nodes to 111 and 104 fF and the outputs to 50 fF.
+The first extraction of ota1 put 259 fF of wiring on foldp and 233 fF on foldn, against the 3 fF that the schematic estimates, and 159 fF on each output. Every device had a metal2 strap in each free slot of its diffusion, so each long sink carried about ten fold-node straps over its vss columns and out to the channel. Two straps a net and device, and the two sinks stacked on the axis rather than side by side, bring the fold nodes to 93 and 89 fF and the outputs to 36 fF.
+
+Stale instances in the layout build
+-----------------------------------
+
+After the ota1 sinks were moved, LVS found vbcm shorted to vss and sinks of 15.5 µm and 11.8 µm width. Magic had loaded ota1.mag from the previous run and only its paint was erased, so the old device instances stayed under the new ones. Each cell is now cleared of instances before it is drawn, and the layout target deletes the old .mag and GDS files first.

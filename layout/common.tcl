@@ -8,10 +8,13 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# a cell is always drawn afresh, because a .mag left from an earlier run
+# would keep its old device instances under the new ones
 proc open_cell {name} {
     load $name -force
     select top cell
-    erase
+    select area
+    delete
     box 0 0 0 0
 }
 

@@ -19,7 +19,8 @@ proc ota1 {} {
         [list $cascode $cascode] {xm6 xm7} \
         [list $pair] {xpair} \
         [list $ncascode $ncascode] {xm8 xm9} \
-        [list $sink $sink] {xm10 xm11} \
+        [list $sink] {xm10} \
+        [list $sink] {xm11} \
         [list $cmsink $cmsink] {xm12 xm13}]
 
     set half 0
