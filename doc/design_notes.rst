@@ -101,4 +101,4 @@ The first extraction of ota1 put 259 fF of wiring on foldp and 233 fF on foldn, 
 Stale instances in the layout build
 -----------------------------------
 
-After the ota1 sinks were moved, LVS found vbcm shorted to vss and sinks of 15.5 µm and 11.8 µm width. Magic had loaded ota1.mag from the previous run and only its paint was erased, so the old device instances stayed under the new ones. Each cell is now cleared of instances before it is drawn, and the layout target deletes the old .mag and GDS files first.
+After the ota1 sinks were moved, LVS found vbcm shorted to vss and sink fingers of 15.5 and 11.8 µm in place of 19.25 µm. Magic had loaded ota1.mag from the previous run and only its paint was erased, so the old device instances stayed under the new ones. Each cell is now cleared of instances before it is drawn, and the layout target deletes the old .mag and GDS files first.
