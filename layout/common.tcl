@@ -1,8 +1,4 @@
 # coordinates are in magic internal units of 5 nm
-proc u {microns} {
-    return [expr {int(round($microns * 200))}]
-}
-
 proc rect {layer x1 y1 x2 y2} {
     box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
     paint $layer
@@ -149,6 +145,12 @@ proc via2 {x y} {
     rect metal2 [expr {$x - 50}] [expr {$y - 32}] [expr {$x + 50}] [expr {$y + 32}]
 }
 
+proc via3 {x y} {
+    rect metal3 [expr {$x - 32}] [expr {$y - 38}] [expr {$x + 32}] [expr {$y + 38}]
+    rect metal4 [expr {$x - 34}] [expr {$y - 34}] [expr {$x + 34}] [expr {$y + 34}]
+    rect via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+}
+
 proc via4 {x y} {
     rect via4 [expr {$x - 118}] [expr {$y - 118}] [expr {$x + 118}] [expr {$y + 118}]
 }
@@ -222,10 +224,4 @@ proc pin {name layer x1 y1 x2 y2} {
     box $x1 $y1 $x2 $y2
     label $name c $layer
     port make
-}
-
-proc via3 {x y} {
-    rect metal3 [expr {$x - 32}] [expr {$y - 38}] [expr {$x + 32}] [expr {$y + 38}]
-    rect metal4 [expr {$x - 34}] [expr {$y - 34}] [expr {$x + 34}] [expr {$y + 34}]
-    rect via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
 }

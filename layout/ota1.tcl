@@ -69,8 +69,8 @@ proc ota1 {} {
     set fingers_b {3 4 5 6 11 12 13 14}
     set tail_columns {0 1 3 5 7 9 11 13 15 17 18}
     wire_device $d left [list [list tail $tail_columns] [list foldp {4 6 12 14}] [list foldn {2 8 10 16} right]] "" top tail
-    reach right inp [finger_gates $d top $fingers_a inp [track_x right inp]]
-    reach left inn [finger_gates $d bottom $fingers_b inn [track_x left inn]]
+    reach right inp [finger_gates $d top $fingers_a [track_x right inp]]
+    reach left inn [finger_gates $d bottom $fingers_b [track_x left inn]]
 
     # dummy gates to the ring, which is tail
     lassign [dict get $d ring] rx1 ry1 rx2 ry2

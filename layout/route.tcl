@@ -165,7 +165,7 @@ proc wire_device {placed side terminals gate_net gate_side body {per_net 2}} {
 }
 
 # gate pads of single fingers brought to metal2, for interdigitated devices
-proc finger_gates {placed side fingers net x_track} {
+proc finger_gates {placed side fingers x_track} {
     set pads [dict get $placed $side]
     set xs [list $x_track]
     foreach f $fingers {
