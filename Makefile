@@ -27,14 +27,14 @@ LAYOUTS := ota1 cmfb int1_cs int1_ci int1_switches int1_core
 layout:
 	@mkdir -p build/layout
 	rm -f build/layout/*.mag build/layout/*.gds
-	cd build/layout && CELLS="$(LAYOUTS)" magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/build.tcl >build.log 2>&1 \
+	cd build/layout && PDK_ROOT=$(PDK_ROOT) CELLS="$(LAYOUTS)" magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/build.tcl >build.log 2>&1 \
 		|| { tail -20 build.log; exit 1; }
 	@for cell in $(LAYOUTS); do test -s build/layout/$$cell.gds || { echo "build/layout/$$cell.gds: not written"; exit 1; }; done
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 layout_image: layout
-	$(KLAYOUT_PYTHON) layout/plot.py build/layout/int1_core.gds doc/int1_layout.png
+	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PYTHON) layout/plot.py build/layout/int1_core.gds doc/int1_layout.png
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
