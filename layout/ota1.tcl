@@ -10,7 +10,7 @@ proc ota1 {} {
     set top [device $p w 12.98 l 2 nf 10 {*}$ring]
     set cascode [device $p w 22 l 0.5 nf 4 {*}$ring]
     set ncascode [device $n w 11 l 1 nf 2 {*}$ring]
-    set sink [device $n w 19.25 l 10 nf 5 {*}$ring]
+    set sink [device $n w 9.625 l 10 nf 5 {*}$ring]
     set cmsink [device $n w 6.5 l 4 nf 1 {*}$ring]
 
     set rows [list \
@@ -19,8 +19,10 @@ proc ota1 {} {
         [list $cascode $cascode] {xm6 xm7} \
         [list $pair] {xpair} \
         [list $ncascode $ncascode] {xm8 xm9} \
-        [list $sink] {xm10} \
-        [list $sink] {xm11} \
+        [list $sink] {xm10a} \
+        [list $sink] {xm11a} \
+        [list $sink] {xm11b} \
+        [list $sink] {xm10b} \
         [list $cmsink $cmsink] {xm12 xm13}]
 
     set half 0
@@ -57,10 +59,14 @@ proc ota1 {} {
         wire_device $d $side [list [list $source [columns_of $d 0]] [list $drain [columns_of $d 1]]] vbnc top vss
     }
 
-    # sinks
-    foreach {name side drain gate} {xm10 left foldp vbcm xm11 right foldn vbcm xm12 left foldp cmfb xm13 right foldn cmfb} {
+    # sinks, each in two halves stacked ABBA on the axis
+    foreach {name side drain} {xm10a left foldp xm11a right foldn xm11b right foldn xm10b left foldp} {
         set d [dict get $devices $name]
-        wire_device $d $side [list [list vss [columns_of $d 0]] [list $drain [columns_of $d 1]]] $gate top vss
+        wire_device $d $side [list [list vss [columns_of $d 0]] [list $drain [columns_of $d 1]]] vbcm top vss 1
+    }
+    foreach {name side drain} {xm12 left foldp xm13 right foldn} {
+        set d [dict get $devices $name]
+        wire_device $d $side [list [list vss [columns_of $d 0]] [list $drain [columns_of $d 1]]] cmfb top vss
     }
 
     # input pair: xm1 (inp, foldn) takes fingers A, xm2 (inn, foldp) fingers B
