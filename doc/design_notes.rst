@@ -96,7 +96,7 @@ The first CMFB layout failed LVS with outp, outn and cmfb shorted. Its script to
 Fold-node wiring in ota1
 ------------------------
 
-The first extraction of ota1 put 259 fF of wiring on foldp and 233 fF on foldn, against the 3 fF that the schematic estimates, and 159 fF on each output. Every device had a metal2 strap in each free slot of its diffusion, so each long sink carried about ten fold-node straps over its vss columns and out to the channel. Two straps a net and device, and the two sinks stacked on the axis rather than side by side, bring the fold nodes to 93 and 89 fF and the outputs to 36 fF.
+The first extraction of ota1 put 259 fF of wiring on foldp and 233 fF on foldn, against the 3 fF that the schematic estimates, and 159 fF on each output. Every device had a metal2 strap in each free slot of its diffusion, so each long sink carried about ten fold-node straps over its vss columns and out to the channel. Two straps a net and device, and the sinks stacked on the axis in two halves each (ABBA) rather than side by side, bring the fold nodes to 93 and 88 fF and the outputs to 36 fF.
 
 Stale instances in the layout build
 -----------------------------------
