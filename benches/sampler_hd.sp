@@ -1,4 +1,4 @@
-sampler distortion at -3 dBFS and 2 kHz
+sampler distortion at -3 dBFS and 20 kHz
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/cells/sampler.spice
 .param vdd=1.8
@@ -12,8 +12,8 @@ vcmi_source vcmi_supply 0 0.45
 rcmi vcmi_supply vcmi 50
 ccmi vcmi 0 1n
 
-* coherent sine, 2560 clock periods per signal period
-.param amplitude=0.353553 frequency=2k
+* coherent sine, one period in 256 clock periods
+.param amplitude=0.353553 frequency=20k
 vinp inp_source 0 sin(0.9 {amplitude} {frequency})
 vinn inn_source 0 sin(0.9 {-amplitude} {frequency})
 rinp inp_source inp 50
@@ -40,7 +40,7 @@ save ideal_heldp ideal_heldn leftp leftn rightp rightn
 
 * one sample per period, 4 ns before p2 rises, after 4 settling cycles
 let period = 195.3125e-9
-let samples = 2560
+let samples = 256
 let first = 2e-9 + 4*period + 94e-9
 let before = first - period
 let stop = first + (samples - 0.5)*period
