@@ -71,7 +71,27 @@ The first DAC switch was 46 devices, about 18 of them a test-mode decode repeate
 Sampler stress
 --------------
 
-At each turn-on the bootstrap capacitor's bottom plate dips to about -0.4 V for under 0.2 ns while it floats, which puts up to 2.25 V gate to source on one device at ff_hot. The shield device's drain to source reaches about vin + Vtn, 2.1 V at ss_cold with a 1.4 V input. Both exceed the plan's rule that no device sees more than vdd and are listed as open.
+The first sampler let its bootstrap capacitor's bottom plate float at turn-on, and the gate drew its charge from the floating pair, so the bottom plate dipped to about -0.4 V and one device saw 2.25 V gate to source at ff_hot. Its shield device, with vdd on its gate, sat between the boosted gate and a node that could not rise above vdd - Vtn, so it saw vin + Vtn (2.1 V at ss_cold with a 1.4 V input). The gate is now driven by a small inverter (mlift, mdrop) whose rails are the two plates of the capacitor, so the gate always lies between boot_bottom and boot_top. Every device that touches the gate, apart from mcharge, sits in an isolated well on boot_bottom, which follows the input in p1 and is grounded in p2, so the switch also loses its body effect. The grounded clamp, its shield and the test device are gone, and a minimum inverter from enable drives mdischarge, whose large gate delays the release of the bottom plate until the gate has risen. The sustained stress is now vdd, and the stress bench still finds kicks of 70 to 105 mV above vdd lasting well under 1 ns at the clock edges, on the clock pin itself (from its driver) and on the internal logic nodes (see Sampler edge kicks).
+
+Sampler turn-off at high input
+------------------------------
+
+With a minimum-length keeper and a 0.42 µm release device, the switch stayed on through p2 at a 1.4 V input (tt). The keeper, whose gate is the boosted gate, held pass_gate on the bottom plate against the release device, so mlift stayed on, while the follower fought the discharge device and left the bottom plate at 0.89 V. The keeper is now a weak 0.42/1 µm device and the release device is 2 µm wide, so pass_gate always reaches vdd and mdrop ties the gate to the falling bottom plate.
+
+Sampler gate ahead of its plate
+-------------------------------
+
+A strong follower lifted the bottom plate, and with it the gate, to vin + vdd within 0.2 ns of turn-on, while the sampled plate (250 fF behind the switch) still sat at its DAC level. The gate then stood 1.91 V above the switch drain at tt. The follower is now 0.42/0.5 µm and the gate lifts through a 0.5 µm device, so the sampled plate leads the bottom plate.
+
+Sampler edge kicks
+------------------
+
+Every rail-to-rail gate in the sampler (the enable nor, the discharge inverter, the release device) sees exactly vdd while it holds a level, and each clock edge kicks its output past a rail through the gate-drain capacitance for a few tens of picoseconds. The kit inverter that drives p1db in the bench overshoots by 55 to 70 mV on its own. The stress bench therefore also prints stress_held_v, the largest voltage that any device holds for 1 ns, which stays within 10 mV of vdd at every corner. The instantaneous figure misses the margin row by 73 to 104 mV, and that row is open.
+
+Isolated well junction
+----------------------
+
+The kit's isolated-well diode (the parasitic pw2dn model) stopped the transient with a timestep too small as soon as the bottom plate moved. Its junction capacitance, about 12 fF at the expected well area, is carried instead by the estimated load cwire_well from boot_bottom to vdd.
 
 Comparator decision reversed at ss_cold
 ---------------------------------------
