@@ -9,13 +9,13 @@ C {lab_pin.sym} 420 70 0 0 {name=l_mswitch_d sig_type=std_logic lab=in}
 C {lab_pin.sym} 380 100 0 0 {name=l_mswitch_g sig_type=std_logic lab=gate}
 C {lab_pin.sym} 420 130 0 0 {name=l_mswitch_s sig_type=std_logic lab=out}
 C {lab_pin.sym} 420 100 0 0 {name=l_mswitch_b sig_type=std_logic lab=boot_bottom}
-T {1.2 to 1.7 kohm: plate tau under 0.5 ns, body on the bottom plate so vgs and vbs stay fixed} 440 140 0 0 0.2 0.2 {}
+T {body on the bottom plate, so vgs and vbs stay fixed while it tracks} 440 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 100 0 0 {name=MFOLLOW L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 840 70 0 0 {name=l_mfollow_d sig_type=std_logic lab=in}
 C {lab_pin.sym} 800 100 0 0 {name=l_mfollow_g sig_type=std_logic lab=gate}
 C {lab_pin.sym} 840 130 0 0 {name=l_mfollow_s sig_type=std_logic lab=boot_bottom}
 C {lab_pin.sym} 840 100 0 0 {name=l_mfollow_b sig_type=std_logic lab=boot_bottom}
-T {weak: the bottom plate rises behind the sampled plate} 860 140 0 0 0.2 0.2 {}
+T {weak, so the bottom plate rises behind the sampled plate} 860 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 100 0 0 {name=MCHARGE L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 70 0 0 {name=l_mcharge_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 100 0 0 {name=l_mcharge_g sig_type=std_logic lab=gate}
@@ -27,13 +27,13 @@ C {lab_pin.sym} 1680 70 0 0 {name=l_mdischarge_d sig_type=std_logic lab=boot_bot
 C {lab_pin.sym} 1640 100 0 0 {name=l_mdischarge_g sig_type=std_logic lab=discharge}
 C {lab_pin.sym} 1680 130 0 0 {name=l_mdischarge_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1680 100 0 0 {name=l_mdischarge_b sig_type=std_logic lab=vss}
-T {holds the bottom plate while the gate lifts, its gate is the delay load} 1700 140 0 0 0.2 0.2 {}
+T {holds the bottom plate while the gate lifts, its own gate is the delay load} 1700 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 100 0 0 {name=MLIFT L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2100 70 0 0 {name=l_mlift_s sig_type=std_logic lab=boot_top}
 C {lab_pin.sym} 2060 100 0 0 {name=l_mlift_g sig_type=std_logic lab=pass_gate}
 C {lab_pin.sym} 2100 130 0 0 {name=l_mlift_d sig_type=std_logic lab=gate}
 C {lab_pin.sym} 2100 100 0 0 {name=l_mlift_b sig_type=std_logic lab=boot_top}
-T {gate lifts over about 1 ns, kind to the plate and the bottom plate} 2120 140 0 0 0.2 0.2 {}
+T {gate settles in about 1 ns at tt and stays within vdd of the sampled plate} 2120 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MDROP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 370 0 0 {name=l_mdrop_d sig_type=std_logic lab=gate}
 C {lab_pin.sym} 380 400 0 0 {name=l_mdrop_g sig_type=std_logic lab=pass_gate}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 1680 370 0 0 {name=l_mkeep_d sig_type=std_logic lab=pass_gate}
 C {lab_pin.sym} 1640 400 0 0 {name=l_mkeep_g sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1680 430 0 0 {name=l_mkeep_s sig_type=std_logic lab=boot_bottom}
 C {lab_pin.sym} 1680 400 0 0 {name=l_mkeep_b sig_type=std_logic lab=boot_bottom}
-T {weak keeper: mrelease must win} 1700 440 0 0 0.2 0.2 {}
+T {weak, so mrelease wins at turn-off} 1700 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 400 0 0 {name=MPENABLE1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2100 370 0 0 {name=l_mpenable1_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2060 400 0 0 {name=l_mpenable1_g sig_type=std_logic lab=test}
@@ -90,7 +90,7 @@ C {lab_pin.sym} 2100 670 0 0 {name=l_mndischarge_d sig_type=std_logic lab=discha
 C {lab_pin.sym} 2060 700 0 0 {name=l_mndischarge_g sig_type=std_logic lab=enable}
 C {lab_pin.sym} 2100 730 0 0 {name=l_mndischarge_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2100 700 0 0 {name=l_mndischarge_b sig_type=std_logic lab=vss}
-T {minimum: about 0.3 ns into the mdischarge gate} 2120 740 0 0 0.2 0.2 {}
+T {minimum, falls 0.45 ns after enable at tt} 2120 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1000 0 0 {name=CBOOT W=6.92 L=6.92 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 400 970 0 0 {name=l_cboot_c0 sig_type=std_logic lab=boot_top}
 C {lab_pin.sym} 400 1030 0 0 {name=l_cboot_c1 sig_type=std_logic lab=boot_bottom}
