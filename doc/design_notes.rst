@@ -71,7 +71,7 @@ The first DAC switch was 46 devices, about 18 of them a test-mode decode repeate
 Sampler stress
 --------------
 
-The first sampler let its bootstrap capacitor's bottom plate float at turn-on, and the gate drew its charge from the floating pair, so the bottom plate dipped to about -0.4 V and one device saw 2.25 V gate to source at ff_hot. Its shield device, with vdd on its gate, sat between the boosted gate and a node that could not rise above vdd - Vtn, so it saw vin + Vtn (2.1 V at ss_cold with a 1.4 V input). The gate is now driven by a small inverter (mlift, mdrop) whose rails are the two plates of the capacitor, so the gate always lies between boot_bottom and boot_top. Every device that touches the gate, apart from mcharge, sits in an isolated well on boot_bottom, which follows the input in p1 and is grounded in p2, so the switch also loses its body effect. The grounded clamp, its shield and the test device are gone, and a minimum inverter from enable drives mdischarge, whose large gate delays the release of the bottom plate until the gate has risen. The sustained stress is now vdd, and the stress bench still finds kicks of 70 to 105 mV above vdd lasting well under 1 ns at the clock edges, on the clock pin itself (from its driver) and on the internal logic nodes (see Sampler edge kicks).
+The first sampler let its bootstrap capacitor's bottom plate float at turn-on, and the gate drew its charge from the floating pair, so the bottom plate dipped to about -0.4 V and one device saw 2.25 V gate to source at ff_hot. Its shield device, with vdd on its gate, sat between the boosted gate and a node that could not rise above vdd - Vtn, so it saw vin + Vtn (2.1 V at ss_cold with a 1.4 V input). The gate is now driven by a small inverter (mlift, mdrop) whose rails are the two plates of the capacitor, so the gate always lies between boot_bottom and boot_top. Every device that touches the gate, apart from mcharge, sits in an isolated well on boot_bottom, which follows the input in p1 and is grounded in p2, so the switch also loses its body effect. The grounded clamp, its shield and the test device are gone, and a minimum inverter from enable drives mdischarge, whose large gate delays the release of the bottom plate until the gate has risen. The sustained stress is now vdd, and the stress bench still finds kicks of 73 to 104 mV above vdd lasting well under 1 ns at the clock edges, on the clock pin itself (from its driver) and on the internal logic nodes (see Sampler edge kicks).
 
 Sampler turn-off at high input
 ------------------------------
@@ -86,7 +86,7 @@ A strong follower lifted the bottom plate, and with it the gate, to vin + vdd wi
 Sampler edge kicks
 ------------------
 
-Every rail-to-rail gate in the sampler (the enable nor, the discharge inverter, the release device) sees exactly vdd while it holds a level, and each clock edge kicks its output past a rail through the gate-drain capacitance for a few tens of picoseconds. The kit inverter that drives p1db in the bench overshoots by 55 to 70 mV on its own. The stress bench therefore also prints stress_held_v, the largest voltage that any device holds for 1 ns, which stays within 10 mV of vdd at every corner. The instantaneous figure misses the margin row by 73 to 104 mV, and that row is open.
+Every rail-to-rail gate in the sampler (the enable nor, the discharge inverter, the release device) sees exactly vdd while it holds a level, and each clock edge kicks its output past a rail through the gate-drain capacitance for a few tens of picoseconds. The kit inverter that drives p1db in the bench overshoots by 55 to 70 mV on its own. The stress bench therefore also prints stress_held_v, the largest voltage that any device holds for 1 ns, which stays within 11 mV of vdd at every corner. The instantaneous figure misses the margin row by 73 to 104 mV, and that row is open.
 
 Isolated well junction
 ----------------------
