@@ -40,12 +40,12 @@ C {lab_pin.sym} 1320 30 0 0 {name=l22 lab=start1}
 C {lab_pin.sym} 1280 0 0 0 {name=l23 lab=clk}
 C {lab_pin.sym} 1320 0 0 0 {name=l24 lab=vdd}
 T {phase start: waits for the other phase to clear} 1340 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 0 0 0 {name=Mstart2na L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 0 0 0 {name=Mstart2na L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 0 {name=l25 lab=start2}
 C {lab_pin.sym} 1580 30 0 0 {name=l26 lab=start2mid}
 C {lab_pin.sym} 1540 0 0 0 {name=l27 lab=hold}
 C {lab_pin.sym} 1580 0 0 0 {name=l28 lab=vss}
-T {phase start: waits for the other phase to clear} 1600 -60 0 0 0.2 0.2 {}
+T {weaker than mstrobenb: start2 switches at a higher hold level} 1600 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1820 0 0 0 {name=Mstart2nb L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1840 -30 0 0 {name=l29 lab=start2mid}
 C {lab_pin.sym} 1840 30 0 0 {name=l30 lab=vss}
@@ -201,28 +201,40 @@ C {lab_pin.sym} 20 930 0 0 {name=l129 lab=hold}
 C {lab_pin.sym} 20 990 0 0 {name=l130 lab=vss}
 C {lab_pin.sym} -20 960 0 0 {name=l131 lab=p1d}
 C {lab_pin.sym} 20 960 0 0 {name=l132 lab=vss}
-T {weak pull-up: room for the decision before p2d} 40 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 960 0 0 {name=Mholdp L=0.8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {weak pull-up: hold ramps over the decision time} 40 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 960 0 0 {name=Mholdp L=1.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 930 0 0 {name=l133 lab=vdd}
 C {lab_pin.sym} 280 990 0 0 {name=l134 lab=hold}
 C {lab_pin.sym} 240 960 0 0 {name=l135 lab=p1d}
 C {lab_pin.sym} 280 960 0 0 {name=l136 lab=vdd}
-T {weak pull-up: room for the decision before p2d} 300 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 960 0 0 {name=Mstroben L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 930 0 0 {name=l137 lab=strobe}
-C {lab_pin.sym} 540 990 0 0 {name=l138 lab=vss}
-C {lab_pin.sym} 500 960 0 0 {name=l139 lab=p1}
-C {lab_pin.sym} 540 960 0 0 {name=l140 lab=vss}
-T {two comparator clocks} 560 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 960 0 0 {name=Mstrobep L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 930 0 0 {name=l141 lab=vdd}
-C {lab_pin.sym} 800 990 0 0 {name=l142 lab=strobe}
-C {lab_pin.sym} 760 960 0 0 {name=l143 lab=p1}
-C {lab_pin.sym} 800 960 0 0 {name=l144 lab=vdd}
-T {two comparator clocks} 820 900 0 0 0.2 0.2 {}
-C {capa.sym} 1040 960 0 0 {name=Cwirestrobe m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1040 930 0 0 {name=l145 lab=strobe}
-C {lab_pin.sym} 1040 990 0 0 {name=l146 lab=vss}
+T {weak pull-up: hold ramps over the decision time} 300 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 960 0 0 {name=Mstrobena L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 930 0 0 {name=l_mstrobena_d sig_type=std_logic lab=strobe}
+C {lab_pin.sym} 500 960 0 0 {name=l_mstrobena_g sig_type=std_logic lab=p1}
+C {lab_pin.sym} 540 990 0 0 {name=l_mstrobena_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 960 0 0 {name=l_mstrobena_b sig_type=std_logic lab=vss}
+T {two comparator tails} 560 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 960 0 0 {name=Mstrobenb L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 930 0 0 {name=l_mstrobenb_d sig_type=std_logic lab=strobe}
+C {lab_pin.sym} 760 960 0 0 {name=l_mstrobenb_g sig_type=std_logic lab=hold}
+C {lab_pin.sym} 800 990 0 0 {name=l_mstrobenb_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 960 0 0 {name=l_mstrobenb_b sig_type=std_logic lab=vss}
+T {strong against its pull-ups: strobe falls at a lower hold level than start2} 820 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 960 0 0 {name=Mstrobepa L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 930 0 0 {name=l_mstrobepa_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 960 0 0 {name=l_mstrobepa_g sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1060 990 0 0 {name=l_mstrobepa_d sig_type=std_logic lab=strobe_mid}
+C {lab_pin.sym} 1060 960 0 0 {name=l_mstrobepa_b sig_type=std_logic lab=vdd}
+T {weak series pull-up, so strobe falls early on hold} 1080 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 960 0 0 {name=Mstrobepb L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 930 0 0 {name=l_mstrobepb_s sig_type=std_logic lab=strobe_mid}
+C {lab_pin.sym} 1280 960 0 0 {name=l_mstrobepb_g sig_type=std_logic lab=p1}
+C {lab_pin.sym} 1320 990 0 0 {name=l_mstrobepb_d sig_type=std_logic lab=strobe}
+C {lab_pin.sym} 1320 960 0 0 {name=l_mstrobepb_b sig_type=std_logic lab=vdd}
+T {weak series pull-up, so strobe falls early on hold} 1340 1000 0 0 0.2 0.2 {}
+C {capa.sym} 1560 960 0 0 {name=Cwirestrobe m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1560 930 0 0 {name=l145 lab=strobe}
+C {lab_pin.sym} 1560 990 0 0 {name=l146 lab=vss}
 C {ipin.sym} -400 -600 0 0 {name=p1 lab=clk}
 C {opin.sym} -400 -570 0 0 {name=p2 lab=p1}
 C {opin.sym} -400 -540 0 0 {name=p3 lab=p1b}

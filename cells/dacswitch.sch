@@ -123,7 +123,7 @@ C {lab_pin.sym} 420 1270 0 0 {name=l_mpp2dcm_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 1300 0 0 {name=l_mpp2dcm_g sig_type=std_logic lab=p2d}
 C {lab_pin.sym} 420 1330 0 0 {name=l_mpp2dcm_d sig_type=std_logic lab=cm_pull}
 C {lab_pin.sym} 420 1300 0 0 {name=l_mpp2dcm_b sig_type=std_logic lab=vdd}
-T {precharge only. cm_gate_b floats high in p2d without a zero decision and droops 22 mV at ff_hot} 440 1340 0 0 0.2 0.2 {}
+T {static pull-up with mpza and mpzb} 440 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 820 1300 0 0 {name=MPTZ L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 840 1270 0 0 {name=l_mptz_s sig_type=std_logic lab=cm_pull}
 C {lab_pin.sym} 800 1300 0 0 {name=l_mptz_g sig_type=std_logic lab=tz}
@@ -140,6 +140,18 @@ C {lab_pin.sym} 1680 1270 0 0 {name=l_mpcm_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1640 1300 0 0 {name=l_mpcm_g sig_type=std_logic lab=cm_gate_b}
 C {lab_pin.sym} 1680 1330 0 0 {name=l_mpcm_d sig_type=std_logic lab=cm_gate}
 C {lab_pin.sym} 1680 1300 0 0 {name=l_mpcm_b sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 820 1600 0 0 {name=MPZA L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 840 1570 0 0 {name=l_mpza_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 800 1600 0 0 {name=l_mpza_g sig_type=std_logic lab=za}
+C {lab_pin.sym} 840 1630 0 0 {name=l_mpza_d sig_type=std_logic lab=cm_pull}
+C {lab_pin.sym} 840 1600 0 0 {name=l_mpza_b sig_type=std_logic lab=vdd}
+T {keeps cm_gate_b driven when za is low} 860 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 1600 0 0 {name=MPZB L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 1570 0 0 {name=l_mpzb_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 1600 0 0 {name=l_mpzb_g sig_type=std_logic lab=zb}
+C {lab_pin.sym} 1260 1630 0 0 {name=l_mpzb_d sig_type=std_logic lab=cm_pull}
+C {lab_pin.sym} 1260 1600 0 0 {name=l_mpzb_b sig_type=std_logic lab=vdd}
+T {as mpza} 1280 1640 0 0 0.2 0.2 {}
 C {capa.sym} 400 1600 0 0 {name=cwire_plate m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 400 1570 0 0 {name=l_cwire_plate_p sig_type=std_logic lab=plate}
 C {lab_pin.sym} 400 1630 0 0 {name=l_cwire_plate_m sig_type=std_logic lab=vss}

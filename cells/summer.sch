@@ -233,25 +233,13 @@ C {lab_pin.sym} 540 1410 0 0 {name=l125 lab=thp}
 C {lab_pin.sym} 540 1470 0 0 {name=l126 lab=plateth}
 C {lab_pin.sym} 500 1440 0 0 {name=l127 lab=p2b}
 C {lab_pin.sym} 540 1440 0 0 {name=l128 lab=vss}
-T {one unit settles in a few ns} 560 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 1440 0 0 {name=Mthpp L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 800 1410 0 0 {name=l129 lab=thp}
-C {lab_pin.sym} 800 1470 0 0 {name=l130 lab=plateth}
-C {lab_pin.sym} 760 1440 0 0 {name=l131 lab=p2d}
-C {lab_pin.sym} 800 1440 0 0 {name=l132 lab=vdd}
-T {one unit settles in a few ns} 820 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1440 0 0 {name=Mthnn L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 1410 0 0 {name=l133 lab=thn}
-C {lab_pin.sym} 1060 1470 0 0 {name=l134 lab=plateth}
-C {lab_pin.sym} 1020 1440 0 0 {name=l135 lab=p2}
-C {lab_pin.sym} 1060 1440 0 0 {name=l136 lab=vss}
-T {one unit settles in a few ns} 1080 1380 0 0 0.2 0.2 {}
+T {nmos alone: thp is the 0.4 V reference} 560 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 1440 0 0 {name=Mthnp L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 1410 0 0 {name=l137 lab=thn}
 C {lab_pin.sym} 1320 1470 0 0 {name=l138 lab=plateth}
 C {lab_pin.sym} 1280 1440 0 0 {name=l139 lab=p2b}
 C {lab_pin.sym} 1320 1440 0 0 {name=l140 lab=vdd}
-T {one unit settles in a few ns} 1340 1380 0 0 0.2 0.2 {}
+T {pmos alone: thn is the 1.4 V reference} 1340 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 1440 0 0 {name=Mrx1pn L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 1410 0 0 {name=l141 lab=vcm}
 C {lab_pin.sym} 1580 1470 0 0 {name=l142 lab=platex1p}
@@ -337,42 +325,6 @@ C {lab_pin.sym} 800 1950 0 0 {name=l194 lab=outn}
 C {lab_pin.sym} 760 1920 0 0 {name=l195 lab=p2b}
 C {lab_pin.sym} 800 1920 0 0 {name=l196 lab=vdd}
 T {minimum: junctions and ff_hot leakage load the floating top plate} 820 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1920 0 0 {name=Muselectna L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 1890 0 0 {name=l197 lab=uselect}
-C {lab_pin.sym} 1060 1950 0 0 {name=l198 lab=vss}
-C {lab_pin.sym} 1020 1920 0 0 {name=l199 lab=p2d}
-C {lab_pin.sym} 1060 1920 0 0 {name=l200 lab=vss}
-T {u branch off in test mode} 1080 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 1920 0 0 {name=Muselectnb L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 1890 0 0 {name=l201 lab=uselect}
-C {lab_pin.sym} 1320 1950 0 0 {name=l202 lab=vss}
-C {lab_pin.sym} 1280 1920 0 0 {name=l203 lab=test}
-C {lab_pin.sym} 1320 1920 0 0 {name=l204 lab=vss}
-T {u branch off in test mode} 1340 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 1920 0 0 {name=Muselectpa L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 1890 0 0 {name=l205 lab=vdd}
-C {lab_pin.sym} 1580 1950 0 0 {name=l206 lab=uselectmid}
-C {lab_pin.sym} 1540 1920 0 0 {name=l207 lab=p2d}
-C {lab_pin.sym} 1580 1920 0 0 {name=l208 lab=vdd}
-T {u branch off in test mode} 1600 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 1920 0 0 {name=Muselectpb L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1840 1890 0 0 {name=l209 lab=uselectmid}
-C {lab_pin.sym} 1840 1950 0 0 {name=l210 lab=uselect}
-C {lab_pin.sym} 1800 1920 0 0 {name=l211 lab=test}
-C {lab_pin.sym} 1840 1920 0 0 {name=l212 lab=vdd}
-T {u branch off in test mode} 1860 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2160 0 0 {name=Muselectbn L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2130 0 0 {name=l213 lab=uselectb}
-C {lab_pin.sym} 20 2190 0 0 {name=l214 lab=vss}
-C {lab_pin.sym} -20 2160 0 0 {name=l215 lab=uselect}
-C {lab_pin.sym} 20 2160 0 0 {name=l216 lab=vss}
-T {u branch off in test mode} 40 2100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 2160 0 0 {name=Muselectbp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 2130 0 0 {name=l217 lab=vdd}
-C {lab_pin.sym} 280 2190 0 0 {name=l218 lab=uselectb}
-C {lab_pin.sym} 240 2160 0 0 {name=l219 lab=uselect}
-C {lab_pin.sym} 280 2160 0 0 {name=l220 lab=vdd}
-T {u branch off in test mode} 300 2100 0 0 0.2 0.2 {}
 C {capa.sym} 520 2160 0 0 {name=Cwirep m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 520 2130 0 0 {name=l221 lab=outp}
 C {lab_pin.sym} 520 2190 0 0 {name=l222 lab=vss}
@@ -390,7 +342,8 @@ C {opin.sym} -400 -390 0 0 {name=p8 lab=outn}
 C {ipin.sym} -400 -360 0 0 {name=p9 lab=p2}
 C {ipin.sym} -400 -330 0 0 {name=p10 lab=p2b}
 C {ipin.sym} -400 -300 0 0 {name=p11 lab=p2d}
-C {ipin.sym} -400 -270 0 0 {name=p12 lab=test}
+C {ipin.sym} -400 -270 0 0 {name=p12 lab=uselect}
+C {ipin.sym} -400 -255 0 0 {name=p18 lab=uselectb}
 C {ipin.sym} -400 -240 0 0 {name=p13 lab=thp}
 C {ipin.sym} -400 -210 0 0 {name=p14 lab=thn}
 C {ipin.sym} -400 -180 0 0 {name=p15 lab=vcm}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 60 -20 60 300 {}
-L 4 60 300 -60 300 {}
-L 4 -60 300 -60 -20 {}
+L 4 60 -20 60 360 {}
+L 4 60 360 -60 360 {}
+L 4 -60 360 -60 -20 {}
 L 4 -80 0 -60 0 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=up dir=in}
 T {up} -55 -6 0 0 0.15 0.15 {}
@@ -29,38 +29,41 @@ T {x2p} -55 74 0 0 0.15 0.15 {}
 L 4 -80 100 -60 100 {}
 B 5 -82.5 97.5 -77.5 102.5 {name=x2n dir=in}
 T {x2n} -55 94 0 0 0.15 0.15 {}
-L 4 60 0 80 0 {}
-B 5 77.5 -2.5 82.5 2.5 {name=outp dir=out}
-T {outp} 55 -6 0 1 0.15 0.15 {}
-L 4 60 20 80 20 {}
-B 5 77.5 17.5 82.5 22.5 {name=outn dir=out}
-T {outn} 55 14 0 1 0.15 0.15 {}
 L 4 -80 120 -60 120 {}
-B 5 -82.5 117.5 -77.5 122.5 {name=p2 dir=in}
-T {p2} -55 114 0 0 0.15 0.15 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=outp dir=out}
+T {outp} -55 114 0 0 0.15 0.15 {}
 L 4 -80 140 -60 140 {}
-B 5 -82.5 137.5 -77.5 142.5 {name=p2b dir=in}
-T {p2b} -55 134 0 0 0.15 0.15 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=outn dir=out}
+T {outn} -55 134 0 0 0.15 0.15 {}
 L 4 -80 160 -60 160 {}
-B 5 -82.5 157.5 -77.5 162.5 {name=p2d dir=in}
-T {p2d} -55 154 0 0 0.15 0.15 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=p2 dir=in}
+T {p2} -55 154 0 0 0.15 0.15 {}
 L 4 -80 180 -60 180 {}
-B 5 -82.5 177.5 -77.5 182.5 {name=test dir=in}
-T {test} -55 174 0 0 0.15 0.15 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=p2b dir=in}
+T {p2b} -55 174 0 0 0.15 0.15 {}
 L 4 -80 200 -60 200 {}
-B 5 -82.5 197.5 -77.5 202.5 {name=thp dir=in}
-T {thp} -55 194 0 0 0.15 0.15 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=p2d dir=in}
+T {p2d} -55 194 0 0 0.15 0.15 {}
 L 4 -80 220 -60 220 {}
-B 5 -82.5 217.5 -77.5 222.5 {name=thn dir=in}
-T {thn} -55 214 0 0 0.15 0.15 {}
+B 5 -82.5 217.5 -77.5 222.5 {name=uselect dir=in}
+T {uselect} -55 214 0 0 0.15 0.15 {}
 L 4 -80 240 -60 240 {}
-B 5 -82.5 237.5 -77.5 242.5 {name=vcm dir=in}
-T {vcm} -55 234 0 0 0.15 0.15 {}
+B 5 -82.5 237.5 -77.5 242.5 {name=uselectb dir=in}
+T {uselectb} -55 234 0 0 0.15 0.15 {}
 L 4 -80 260 -60 260 {}
-B 5 -82.5 257.5 -77.5 262.5 {name=vdd dir=inout}
-T {vdd} -55 254 0 0 0.15 0.15 {}
+B 5 -82.5 257.5 -77.5 262.5 {name=thp dir=in}
+T {thp} -55 254 0 0 0.15 0.15 {}
 L 4 -80 280 -60 280 {}
-B 5 -82.5 277.5 -77.5 282.5 {name=vss dir=inout}
-T {vss} -55 274 0 0 0.15 0.15 {}
+B 5 -82.5 277.5 -77.5 282.5 {name=thn dir=in}
+T {thn} -55 274 0 0 0.15 0.15 {}
+L 4 -80 300 -60 300 {}
+B 5 -82.5 297.5 -77.5 302.5 {name=vcm dir=in}
+T {vcm} -55 294 0 0 0.15 0.15 {}
+L 4 -80 320 -60 320 {}
+B 5 -82.5 317.5 -77.5 322.5 {name=vdd dir=inout}
+T {vdd} -55 314 0 0 0.15 0.15 {}
+L 4 -80 340 -60 340 {}
+B 5 -82.5 337.5 -77.5 342.5 {name=vss dir=inout}
+T {vss} -55 334 0 0 0.15 0.15 {}
 T {@symname} 0 -40 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 305 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 365 0 0 0.2 0.2 {hcenter=true}

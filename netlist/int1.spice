@@ -1,14 +1,14 @@
 * first integrator: c1 = Cs/Ci = 1 pF / 2 pF
-.subckt int1 inp inn x1p x1n hp hn lp ln p1 p1b p1d p1db p2 p2b p2d p2db reset resetb test tpos tneg
+.subckt int1 inp inn x1p x1n plus plusb belowb minus p1 p1b p1d p1db p2 p2b p2d p2db reset resetb test tpos tneg
 + vrefp vrefn vcm vcmi vbp vbpc vbnc vbcm vdd vss
-xnetwork inp inn x1p x1n sump sumn hp hn lp ln p1 p1b p1d p1db p2 p2b p2d p2db reset resetb test tpos tneg
+xnetwork inp inn x1p x1n sump sumn plus plusb belowb minus p1 p1b p1d p1db p2 p2b p2d p2db reset resetb test tpos tneg
 + vrefp vrefn vcm vcmi vdd vss int1_network
 xota sump sumn x1p x1n cmfb vbp vbpc vbnc vbcm vdd vss ota1
 xcmfb x1p x1n cmfb p1 p1b p2 p2b vcm vbcm vdd vss cmfb
 .ends int1
 
 * everything around the amplifier, so that the loop benches can break the loop at its outputs
-.subckt int1_network inp inn x1p x1n sump sumn hp hn lp ln p1 p1b p1d p1db p2 p2b p2d p2db reset resetb test tpos tneg
+.subckt int1_network inp inn x1p x1n sump sumn plus plusb belowb minus p1 p1b p1d p1db p2 p2b p2d p2db reset resetb test tpos tneg
 + vrefp vrefn vcm vcmi vdd vss
 
 * samplers, unit 1 and units 2 to 4
@@ -20,12 +20,13 @@ xsn2 inn ln2 p1d p1db test vdd vss sampler m=3
 * test levels in p1d, shared by the four dac switches
 xtest p1d test tpos tneg p1t p1tp p1tn p1tz vdd vss testlevel
 
-* dac switches: the p side follows the decision, the n side its mirror
+* dac switches on the latched code: the p side follows it, the n side its mirror
+* belowb is the low comparator's latch, so the zero decode also holds off vcm when both comparators are set
 * units 2 to 4 sample vcm in test mode
-xdp1 lp1 hp ln hn lp p2d p1tp p1tn p1tz vrefp vrefn vcm vdd vss dacswitch
-xdp2 lp2 hp ln hn lp p2d vss vss p1t vrefp vrefn vcm vdd vss dacswitch m=3
-xdn1 ln1 ln hp hn lp p2d p1tn p1tp p1tz vrefp vrefn vcm vdd vss dacswitch
-xdn2 ln2 ln hp hn lp p2d vss vss p1t vrefp vrefn vcm vdd vss dacswitch m=3
+xdp1 lp1 plus minus plusb belowb p2d p1tp p1tn p1tz vrefp vrefn vcm vdd vss dacswitch
+xdp2 lp2 plus minus plusb belowb p2d vss vss p1t vrefp vrefn vcm vdd vss dacswitch m=3
+xdn1 ln1 minus plus plusb belowb p2d p1tn p1tp p1tz vrefp vrefn vcm vdd vss dacswitch
+xdn2 ln2 minus plus plusb belowb p2d vss vss p1t vrefp vrefn vcm vdd vss dacswitch m=3
 
 * sampling capacitors, 250 fF units, bottom plate on the driven side
 xcsp1 rp lp1 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
