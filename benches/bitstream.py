@@ -1,4 +1,4 @@
-"""Codes, test-level counts and race margins from a transistor run."""
+"""Codes, test-level counts, race margins, comparator and DAC checks from a transistor run."""
 
 import argparse
 import sys
@@ -64,6 +64,77 @@ def race_margins(wave, vdd):
     return np.array(margins)
 
 
+def strobe_faults(wave, vdd):
+    """Times of the strobes in which a comparator misbehaves, and the number of strobes judged.
+
+    Every crossing of the four rails from the strobe's rise to the next fall of p2d is judged. A fault is a rail high
+    as the strobe rises, a rail that falls while the strobe is high, both rails of one comparator high together,
+    a rail that rises after the strobe, or a decision at the strobe's end that is not the rail that rose first."""
+    time = wave["time"]
+    level = vdd / 2
+    rises = waves.crossings(time, wave["strobe"], level)
+    ends = waves.crossings(time, wave["strobe"], level, rising=False)
+    stops = waves.crossings(time, wave["p2d"], level, rising=False)
+    edges = {rail: (waves.crossings(time, wave[rail], level), waves.crossings(time, wave[rail], level, rising=False))
+             for rail in ("hp", "hn", "lp", "ln")}
+    faults = []
+    judged = 0
+    for start in rises:
+        end, stop = ends[ends > start], stops[stops > start]
+        if len(end) == 0 or len(stop) == 0:
+            break
+        end, stop = end[0], stop[0]
+        inside = (time >= start) & (time <= stop)
+        fault = any(np.interp(start, time, wave[rail]) > level for rail in edges)
+        for pair in (("hp", "hn"), ("lp", "ln")):
+            first = None
+            for rail in pair:
+                up, down = edges[rail]
+                fault |= bool(np.any((down > start) & (down < end)) or np.any((up > end) & (up < stop)))
+                early = up[(up > start) & (up < end)]
+                if len(early) and (first is None or early[0] < first[1]):
+                    first = (rail, early[0])
+            fault |= bool(np.any((wave[pair[0]][inside] > level) & (wave[pair[1]][inside] > level)))
+            if first is not None:
+                # 50 ps before the strobe falls, since the rails reset right after it
+                final = [rail for rail in pair if np.interp(end - 50e-12, time, wave[rail]) > level]
+                fault |= final != [first[0]]
+        if fault:
+            faults.append(start)
+        judged += 1
+    if judged == 0:
+        raise CodeError("no strobe is followed by a fall of the strobe and of p2d")
+    return np.array(faults), judged
+
+
+def dac_levels(wave, vdd):
+    """Level of one p-side DAC unit at each rising clock edge, read from its three switch gates as decisions reads
+    the pins: +1 vrefp, -1 vrefn, 0 vcm, and CLASH when no switch or more than one is closed."""
+    time = wave["time"]
+    edges = waves.crossings(time, wave["clk"], vdd / 2)[1:]
+    refp = np.interp(edges, time, wave["refp_gate"]) < vdd / 2
+    refn = np.interp(edges, time, wave["refn_gate"]) > vdd / 2
+    zero = np.interp(edges, time, wave["cm_gate"]) > vdd / 2
+    closed = refp.astype(int) + refn + zero
+    return np.where(closed == 1, refp.astype(int) - refn.astype(int), CLASH)
+
+
+def dac_mismatches(wave, vdd):
+    """Cycles whose DAC level differs from the code at the pins, or in which either is not a legal level."""
+    codes = decisions(wave, vdd)
+    levels = dac_levels(wave, vdd)
+    return int(np.sum((codes != levels) | (codes == CLASH) | (levels == CLASH)))
+
+
+def settled(wave, vdd, positive, negative, start=3e-6):
+    """Largest differential value at the end of each p2, which the rising clock edge marks, from start on."""
+    time = wave["time"]
+    edges = waves.crossings(time, wave["clk"], vdd / 2)
+    edges = edges[edges >= start]
+    if len(edges) == 0:
+        raise CodeError(f"no rising clock edge after {start * 1e6:g} us")
+    return float(np.max(np.abs(np.interp(edges, time, wave[positive] - wave[negative]))))
+
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
@@ -73,22 +144,36 @@ def main(arguments=None):
     parser.add_argument("--first", type=int, required=True, help="code index of the first counted cycle")
     parser.add_argument("--pitch", type=int, required=True, help="cycles from one window's start to the next")
     parser.add_argument("--length", type=int, default=128)
+    parser.add_argument("--settled-from", type=float, default=3.0, help="us from which settled values are taken")
     options = parser.parse_args(arguments)
     names = options.names.split(",")
     starts = [options.first + index * options.pitch for index in range(len(names))]
+    columns = ["clk", "plus", "minus", "strobe", "p2d", "hp", "hn", "lp", "ln",
+               "refp_gate", "refn_gate", "cm_gate", "x1p", "x1n", "x2p", "x2n"]
     try:
-        wave = waves.read(options.file, ["clk", "plus", "minus", "strobe", "p2d", "hp", "hn", "lp", "ln"])
+        wave = waves.read(options.file, columns)
         codes = decisions(wave, options.vdd)
         counts = window_counts(codes, starts, options.length)
         # the race is judged in the counted cycles, after each reset has settled
         every = race_margins(wave, options.vdd)
         margins = np.concatenate([window(every, start, options.length) for start in starts])
+        faults, judged = strobe_faults(wave, options.vdd)
+        mismatches = dac_mismatches(wave, options.vdd)
+        x1 = settled(wave, options.vdd, "x1p", "x1n", options.settled_from * 1e-6)
+        x2 = settled(wave, options.vdd, "x2p", "x2n", options.settled_from * 1e-6)
     except (waves.WaveError, CodeError) as error:
         sys.exit(f"bitstream: {error}")
     for name, count in zip(names, counts):
         print(f"count_{name} = {count}")
     print(f"race_margin_min_ns = {margins.min() * 1e9:.3f}")
     print(f"race_cycles = {len(margins)}")
+    print(f"comparator_faults = {len(faults)}")
+    print(f"strobes_judged = {judged}")
+    print(f"dac_mismatch_cycles = {mismatches}")
+    print(f"x1_settled_mv = {x1 * 1e3:.1f}")
+    print(f"x2_settled_mv = {x2 * 1e3:.1f}")
+    for start in faults[:5]:
+        print(f"bitstream: comparator fault in the strobe at {start * 1e9:.1f} ns", file=sys.stderr)
 
 
 if __name__ == "__main__":

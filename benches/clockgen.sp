@@ -27,8 +27,8 @@ xcp2db p2db 0 sky130_fd_pr__cap_mim_m3_1 w=12.06 l=12.06 mf=1
 vcm cmsource 0 0.9
 rcm cmsource vcm 50
 ccm vcm 0 10p
-xhigh vcm vcm highp highn highq highqb strobe vdd 0 strongarm
-xlow vcm vcm lowp lown lowq lowqb strobe vdd 0 strongarm
+xhigh vcm vcm highp highn highq highqb strobe p2b vdd 0 strongarm
+xlow vcm vcm lowp lown lowq lowqb strobe p2b vdd 0 strongarm
 
 .control
 set num_threads=1
@@ -47,6 +47,9 @@ meas tran p2rise when v(p2)=$&middle rise=1 td=390n
 meas tran p2fall when v(p2)=$&middle fall=1 td=390n
 meas tran p1dfall when v(p1d)=$&middle fall=1 td=390n
 meas tran strobeup when v(strobe)=$&middle rise=1 td=390n
+meas tran strobedown when v(strobe)=$&middle fall=1 td=390n
+meas tran strobegone when v(strobe)=$&low fall=1 td=390n
+meas tran p2half when v(p2)=$&middle rise=1 td=390n
 meas tran p1dgone when v(p1d)=$&low fall=1 td=390n
 meas tran p2start when v(p2)=$&low rise=1 td=390n
 meas tran p2dgone when v(p2d)=$&low fall=1 td=390n
@@ -57,6 +60,9 @@ let p2_high_ns = (p2fall - p2rise)*1e9
 let p1d_delay_ns = (p1dfall - p1fall)*1e9
 let nonoverlap_ns = (p2rise - p1fall)*1e9
 let strobe_delay_ns = (strobeup - p1fall)*1e9
+let strobe_width_ns = (strobedown - strobeup)*1e9
+* the lvt reset gates on vcm begin to conduct as p2 passes half of vdd
+let strobe_clear_ns = (p2half - strobegone)*1e9
 let clear_ns = (p2start - p1dgone)*1e9
 let other = (p1start - p2dgone)*1e9
 if other < clear_ns
@@ -83,6 +89,8 @@ print p2_high_ns
 print p1d_delay_ns
 print nonoverlap_ns
 print strobe_delay_ns
+print strobe_width_ns
+print strobe_clear_ns
 print clear_ns
 print edge_max_ns
 print power_mw

@@ -26,8 +26,12 @@ rx1n vcm x1n 200
 rx2p vcm x2p 200
 rx2n vcm x2n 200
 
-xsummer up un x1p x1n x2p x2n outp outn p2 p2b p2d 0 vrefn vrefp vcm vdd 0 summer
-xcompare outp outn dp dn q qb strobe vdd 0 strongarm
+* u branch select as in the quantizer
+xselect p2d 0 0 0 vdd vdd uselect sky130_fd_sc_hd__nor2_1
+xselectb uselect 0 0 vdd vdd uselectb sky130_fd_sc_hd__inv_1
+
+xsummer up un x1p x1n x2p x2n outp outn p2 p2b p2d uselect uselectb vrefn vrefp vcm vdd 0 summer
+xcompare outp outn dp dn q qb strobe p2b vdd 0 strongarm
 
 * decode load of the four dac switches
 xcdp dp 0 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 mf=1

@@ -1,5 +1,6 @@
 navsig conversion of +0.5 FS and -0.5 FS DC through the input pins
 .include core.inc
+.include strobe_steps.inc
 
 * segments start at cycles 2 and 147, each with one reset cycle
 .param step={148*period-10n}
@@ -15,8 +16,9 @@ rtest test_source test 1k
 rtneg tneg_source tneg 1k
 rtpos tpos_source tpos 1k
 
-.save v(clk) v(plus) v(minus) v(xdut.strobe) v(xdut.p2d) v(xdut.hp) v(xdut.hn) v(xdut.lp) v(xdut.ln)
+.save v(clk) v(plus) v(minus) v(xdut.strobe) v(xdut.p2d) v(xdut.hp) v(xdut.xquant.hn) v(xdut.xquant.lp) v(xdut.ln)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
++ v(xdut.xint1.xnetwork.xdp1.refp_gate) v(xdut.xint1.xnetwork.xdp1.refn_gate) v(xdut.xint1.xnetwork.xdp1.cm_gate)
 .tran 10n {293*period+10n}
 
 .control
@@ -28,6 +30,6 @@ let x2_size = 1000*abs(v(xdut.x2p) - v(xdut.x2n))
 meas tran x2_peak_mv max x2_size from=3u
 set wr_singlescale
 set wr_vecnames
-wrdata convert_waves.txt v(clk) v(plus) v(minus) v(xdut.strobe) v(xdut.p2d) v(xdut.hp) v(xdut.hn) v(xdut.lp) v(xdut.ln)
+wrdata convert_waves.txt v(clk) v(plus) v(minus) v(xdut.strobe) v(xdut.p2d) v(xdut.hp) v(xdut.xquant.hn) v(xdut.xquant.lp) v(xdut.ln) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint1.xnetwork.xdp1.refp_gate) v(xdut.xint1.xnetwork.xdp1.refn_gate) v(xdut.xint1.xnetwork.xdp1.cm_gate)
 .endc
 .end

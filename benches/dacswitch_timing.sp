@@ -1,8 +1,10 @@
-dacswitch decode delay, plate settling and test levels
+dacswitch decode delay, plate settling, switch overlap and test levels behind the code latch
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/cells/dacswitch.spice
 .include ../build/cells/testlevel.spice
 .include ../build/cells/sampler.spice
+.include ../build/cells/strongarm.spice
+.include ../netlist/quantizer.spice
 .param vdd=1.8
 .include switch_phases.inc
 .options reltol=1e-5
@@ -26,26 +28,26 @@ vin_source in_supply 0 0.9
 rinp in_supply inp 50
 rinn in_supply inn 50
 
-* comparator rails, each rising 1 ns after p2d in its own cycles
-.param rise=97n fall=191.3n
-vup up_drive 0 pwl(0 {vdd} {start+period+rise} {vdd} {start+period+rise+0.2n} 0
-+ {start+period+fall} 0 {start+period+fall+0.2n} {vdd})
-vdn dn_drive 0 pwl(0 {vdd} {start+rise} {vdd} {start+rise+0.2n} 0 {start+fall} 0 {start+fall+0.2n} {vdd})
-vza za_drive 0 pwl(0 {vdd} {start+rise} {vdd} {start+rise+0.2n} 0 {start+fall} 0 {start+fall+0.2n} {vdd}
-+ {start+2*period+rise} {vdd} {start+2*period+rise+0.2n} 0
-+ {start+2*period+fall} 0 {start+2*period+fall+0.2n} {vdd}
-+ {start+3*period+rise} {vdd} {start+3*period+rise+0.2n} 0
-+ {start+3*period+fall} 0 {start+3*period+fall+0.2n} {vdd})
-vzb zb_drive 0 pwl(0 {vdd} {start+period+rise} {vdd} {start+period+rise+0.2n} 0
-+ {start+period+fall} 0 {start+period+fall+0.2n} {vdd}
-+ {start+2*period+rise} {vdd} {start+2*period+rise+0.2n} 0
-+ {start+2*period+fall} 0 {start+2*period+fall+0.2n} {vdd}
-+ {start+3*period+rise} {vdd} {start+3*period+rise+0.2n} 0
-+ {start+3*period+fall} 0 {start+3*period+fall+0.2n} {vdd})
-xup up_drive 0 0 vdd vdd up sky130_fd_sc_hd__inv_2
-xdn dn_drive 0 0 vdd vdd dn sky130_fd_sc_hd__inv_2
-xza za_drive 0 0 vdd vdd za sky130_fd_sc_hd__inv_2
-xzb zb_drive 0 0 vdd vdd zb sky130_fd_sc_hd__inv_2
+* strobe from the fall of p1 until 0.6 ns before p2d
+vstrobe strobe_drive 0 pulse({vdd} 0 {start+91n} 0.2n 0.2n 4.4n {period})
+xstrobe strobe_drive 0 0 vdd vdd strobe sky130_fd_sc_hd__inv_4
+
+* comparator inputs, 20 mV a cycle, changed in p1
+* cycle codes: -1, +1, 0, 0 with both inputs reversed inside p2d, both comparators set, -1
+.param over=10m
+vhigh highp 0 pwl(0 {0.9-over} {start+period+40n} {0.9-over} {start+period+41n} {0.9+over}
++ {start+2*period+40n} {0.9+over} {start+2*period+41n} {0.9-over}
++ {start+3*period+120n} {0.9-over} {start+3*period+121n} {0.9+over}
++ {start+5*period+40n} {0.9+over} {start+5*period+41n} {0.9-over})
+vlow lowp 0 pwl(0 {0.9+over} {start+period+40n} {0.9+over} {start+period+41n} {0.9-over}
++ {start+3*period+120n} {0.9-over} {start+3*period+121n} {0.9+over})
+vhighn highn 0 0.9
+vlown lown 0 0.9
+
+* the quantizer's comparators, reset in p2d here, and code
+xcomparehigh highp highn hp hn plus plusb strobe p2db vdd 0 strongarm
+xcomparelow lowp lown ln lp below belowb strobe p2db vdd 0 strongarm
+xcode plus belowb minus vdd 0 quantizer_code
 
 * test controls, changed in the gap after p2d
 .param change=192n
@@ -63,11 +65,11 @@ xtneg tneg_drive 0 0 vdd vdd tneg sky130_fd_sc_hd__inv_2
 
 xtestlevel p1d test tpos tneg p1t p1tp p1tn p1tz vdd 0 testlevel
 
-* unit 1 and the group of units 2 to 4 on each side, n side crossed
-xunitp plate_unitp up dn za zb p2d p1tp p1tn p1tz vrefp vrefn vcm vdd 0 dacswitch
-xgroupp plate_groupp up dn za zb p2d 0 0 p1t vrefp vrefn vcm vdd 0 dacswitch m=3
-xunitn plate_unitn dn up za zb p2d p1tn p1tp p1tz vrefp vrefn vcm vdd 0 dacswitch
-xgroupn plate_groupn dn up za zb p2d 0 0 p1t vrefp vrefn vcm vdd 0 dacswitch m=3
+* unit 1 and the group of units 2 to 4 on each side, wired as in the first integrator
+xunitp plate_unitp plus minus plusb belowb p2d p1tp p1tn p1tz vrefp vrefn vcm vdd 0 dacswitch
+xgroupp plate_groupp plus minus plusb belowb p2d 0 0 p1t vrefp vrefn vcm vdd 0 dacswitch m=3
+xunitn plate_unitn minus plus plusb belowb p2d p1tn p1tp p1tz vrefp vrefn vcm vdd 0 dacswitch
+xgroupn plate_groupn minus plus plusb belowb p2d 0 0 p1t vrefp vrefn vcm vdd 0 dacswitch m=3
 
 * samplers held off by test
 xsampleunitp inp plate_unitp p1d p1db test vdd 0 sampler
@@ -87,61 +89,102 @@ xcgroupn3 vcmi plate_groupn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
 
 .control
 set num_threads=1
-save vdd p2d up dn zb vrefp vrefn vcm plate_unitp plate_groupp plate_unitn plate_groupn
+save vdd p2d vrefp vrefn vcm plate_unitp plate_groupp plate_unitn plate_groupn
 + xunitp.refp_gate xunitp.refn_gate xunitp.cm_gate xunitp.cm_gate_b
 + xgroupp.refp_gate xgroupp.refn_gate xgroupp.cm_gate xgroupp.cm_gate_b
 + xunitn.refp_gate xunitn.refn_gate xunitn.cm_gate xunitn.cm_gate_b
 + xgroupn.refp_gate xgroupn.refn_gate xgroupn.cm_gate xgroupn.cm_gate_b
-tran 0.5n 960n
+tran 0.5n 1175n
 let period = 195.3125e-9
 let start = 2e-9
 let half = v(vdd)[0]/2
 let decode = 0
 let settle = 0
-let early = 0
+let overlap = 0
+let level_errors = 0
 let test_error = 0
 
-* decision to gate, cycle 0 dn, cycle 1 up, cycle 2 za with zb
-let from0 = start + 90e-9
-let from1 = start + period + 90e-9
-let from2 = start + 2*period + 90e-9
+* two switches of one plate conducting at once, at 0.3 V of gate drive, anywhere in the run
 foreach side unitp groupp unitn groupn
-  set first = refn_gate
-  set second = refp_gate
-  strcmp unit $side unitn
-  strcmp group $side groupn
-  if $unit eq 0 or $group eq 0
-    set first = refp_gate
-    set second = refn_gate
-  end
-  meas tran delay0 trig v(dn) val=$&half rise=1 td=$&from0 targ v(x{$side}.$first) val=$&half cross=1 td=$&from0
-  meas tran delay1 trig v(up) val=$&half rise=1 td=$&from1 targ v(x{$side}.$second) val=$&half cross=1 td=$&from1
-  meas tran delay2 trig v(zb) val=$&half rise=1 td=$&from2 targ v(x{$side}.cm_gate) val=$&half rise=1 td=$&from2
-  meas tran delay3 trig v(zb) val=$&half rise=1 td=$&from2 targ v(x{$side}.cm_gate_b) val=$&half fall=1 td=$&from2
-  compose candidates values $&decode $&delay0 $&delay1 $&delay2 $&delay3
-  let decode = vecmax(candidates)
+  let refp_on = (v(vrefp) - v(x{$side}.refp_gate)) gt 0.3
+  let refn_on = (v(x{$side}.refn_gate) - v(vrefn)) gt 0.3
+  let cm_on = ((v(x{$side}.cm_gate) - v(vcm)) gt 0.3) + ((v(vcm) - v(x{$side}.cm_gate_b)) gt 0.3)
+  let cm_on = cm_on gt 0
+  let both = (refp_on + refn_on + cm_on) gt 1
+  meas tran conflict integ both from=1n to=1170n
+  let overlap = overlap + conflict
 end
 
-* plate settling to 0.01 % of its step after p2d rises
-* a group already at vcm from test mode has no step, and its 0.01 % would be noise
-foreach side unitp groupp unitn groupn
-  set targets = ( vrefn vrefp vcm vcm )
-  strcmp unit $side unitn
-  strcmp group $side groupn
-  if $unit eq 0 or $group eq 0
-    set targets = ( vrefp vrefn vcm vcm )
+* level of every plate at the end of each p2d, against the legal code of that cycle
+* p side units: -1 vrefn, +1 vrefp, 0 vcm; the n side mirrors
+let cycle = 0
+foreach code -1 1 0 0 1 -1
+  let at = start + cycle*period + 188e-9
+  foreach side unitp groupp unitn groupn
+    let sign = 1
+    strcmp unit $side unitn
+    strcmp group $side groupn
+    if $unit eq 0 or $group eq 0
+      let sign = -1
+    end
+    meas tran plate find v(plate_{$side}) at=$&at
+    let expected = 0.9 + 0.5*sign*$code
+    if abs(plate - expected) > 0.01
+      let level_errors = level_errors + 1
+    end
   end
-  let cycle = 0
-  foreach target $targets
-    let opened = start + cycle*period + 90e-9
-    let closing = start + cycle*period + 189e-9
-    meas tran edge when v(p2d)=$&half rise=1 td=$&opened
-    meas tran before find v(plate_{$side}) at=$&edge
-    let decided = edge + 0.9e-9
-    meas tran after find v(plate_{$side}) at=$&decided
-    let move = abs(after - before)
-    compose candidates values $&early $&move
-    let early = vecmax(candidates)
+  let cycle = cycle + 1
+end
+
+* p2d to the gate of the switch that closes, every cycle
+let cycle = 0
+foreach code -1 1 0 0 1 -1
+  let from = start + cycle*period + 90e-9
+  foreach side unitp groupp unitn groupn
+    let sign = 1
+    strcmp unit $side unitn
+    strcmp group $side groupn
+    if $unit eq 0 or $group eq 0
+      let sign = -1
+    end
+    let level = sign*$code
+    if level > 0
+      meas tran delay trig v(p2d) val=$&half rise=1 td=$&from targ v(x{$side}.refp_gate) val=$&half fall=1 td=$&from
+    end
+    if level < 0
+      meas tran delay trig v(p2d) val=$&half rise=1 td=$&from targ v(x{$side}.refn_gate) val=$&half rise=1 td=$&from
+    end
+    if level = 0
+      meas tran delay trig v(p2d) val=$&half rise=1 td=$&from targ v(x{$side}.cm_gate_b) val=$&half fall=1 td=$&from
+    end
+    if delay > decode
+      let decode = delay
+    end
+  end
+  let cycle = cycle + 1
+end
+
+* plate settling to 0.01 % of its step after p2d rises, against its reference node
+* a plate that does not move, as a group already at vcm from test mode, has no step to settle
+let cycle = 0
+foreach code -1 1 0 0 1 -1
+  let opened = start + cycle*period + 90e-9
+  let closing = start + cycle*period + 189e-9
+  meas tran edge when v(p2d)=$&half rise=1 td=$&opened
+  foreach side unitp groupp unitn groupn
+    set target = vcm
+    let level = $code
+    strcmp unit $side unitn
+    strcmp group $side groupn
+    if $unit eq 0 or $group eq 0
+      let level = -$code
+    end
+    if level > 0
+      set target = vrefp
+    end
+    if level < 0
+      set target = vrefn
+    end
     let error = v(plate_{$side}) - v($target)
     meas tran initial find error at=$&edge
     meas tran final find error at=$&closing
@@ -152,10 +195,11 @@ foreach side unitp groupp unitn groupn
     if abs(initial - final) < 1e-3
       let duration = 0
     end
-    compose candidates values $&settle $&duration
-    let settle = vecmax(candidates)
-    let cycle = cycle + 1
+    if duration > settle
+      let settle = duration
+    end
   end
+  let cycle = cycle + 1
 end
 
 * test levels at the end of p1d, cycle 0 tpos, cycle 1 tneg, cycle 4 neither
@@ -195,14 +239,15 @@ end
 
 let decode_ns = decode*1e9
 let settle_ns = settle*1e9
-let early_move_mv = early*1e3
+let overlap_ns = overlap*1e9
 let test_pos_mv = test_pos*1e3
 let test_neg_mv = test_neg*1e3
 let test_zero_mv = test_zero*1e3
 let test_error_mv = test_error*1e3
 print decode_ns
 print settle_ns
-print early_move_mv
+print overlap_ns
+print level_errors
 print test_pos_mv
 print test_neg_mv
 print test_zero_mv

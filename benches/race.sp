@@ -1,4 +1,4 @@
-quantizer decision against the rise of p2d near a threshold tie
+quantizer decision and code against the rise of p2d near a threshold tie
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../build/cells/clockgen.spice
@@ -12,14 +12,27 @@ quantizer decision against the rise of p2d near a threshold tie
 
 vdd vdd 0 {vdd}
 vclock vdd vddclock 0
-.include quant_clock.inc
+* clk starts low, so the summers reset before the first strobe
+vsource source 0 pulse({vdd} 0 10n 0.2n 0.2n {period/2-0.2n} {period})
+xdriver source 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
+xclock clk p1 p1b p1d p1db p2 p2b p2d p2db strobe vddclock 0 clockgen
+
+* switch gates of the rest of the core
+xcp1 p1 0 sky130_fd_pr__cap_mim_m3_1 w=12.06 l=12.06 mf=1
+xcp1b p1b 0 sky130_fd_pr__cap_mim_m3_1 w=12.06 l=12.06 mf=1
+xcp1d p1d 0 sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcp1db p1db 0 sky130_fd_pr__cap_mim_m3_1 w=12.06 l=12.06 mf=1
+xcp2 p2 0 sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcp2b p2b 0 sky130_fd_pr__cap_mim_m3_1 w=12.06 l=12.06 mf=1
+xcp2d p2d 0 sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcp2db p2db 0 sky130_fd_pr__cap_mim_m3_1 w=12.06 l=12.06 mf=1
 .include quant_references.inc
 
-* input steps in p2: tie above, tie below, 10 mV above, 10 mV below
-vup upsource 0 pwl(0 {0.9+(utrip+small)/2} 255n {0.9+(utrip+small)/2} 256n {0.9+(utrip-small)/2}
-+ 450n {0.9+(utrip-small)/2} 451n {0.9+(utrip+large)/2} 645n {0.9+(utrip+large)/2} 646n {0.9+(utrip-large)/2})
-vun unsource 0 pwl(0 {0.9-(utrip+small)/2} 255n {0.9-(utrip+small)/2} 256n {0.9-(utrip-small)/2}
-+ 450n {0.9-(utrip-small)/2} 451n {0.9-(utrip+large)/2} 645n {0.9-(utrip+large)/2} 646n {0.9-(utrip-large)/2})
+* one input a cycle, changed in p2: 10 mV below, the tie, 10 mV below, 10 mV above
+vup upsource 0 pwl(0 {0.9+(utrip-large)/2} 200n {0.9+(utrip-large)/2} 201n {0.9+(utrip+small)/2}
++ 400n {0.9+(utrip+small)/2} 401n {0.9+(utrip-large)/2} 595n {0.9+(utrip-large)/2} 596n {0.9+(utrip+large)/2})
+vun unsource 0 pwl(0 {0.9-(utrip-large)/2} 200n {0.9-(utrip-large)/2} 201n {0.9-(utrip+small)/2}
++ 400n {0.9-(utrip+small)/2} 401n {0.9-(utrip-large)/2} 595n {0.9-(utrip-large)/2} 596n {0.9-(utrip+large)/2})
 rup upsource up 100
 run unsource un 100
 
@@ -29,111 +42,128 @@ rx1n vcm x1n 200
 rx2p vcm x2p 200
 rx2n vcm x2n 200
 
-xquantizer up un x1p x1n x2p x2n hp hn lp ln plus minus p2 p2b p2d 0 strobe vrefp vrefn vcm vdd 0 quantizer
+xquantizer up un x1p x1n x2p x2n plus plusb belowb minus hp ln p2 p2b p2d 0 strobe vrefp vrefn vcm vdd 0 quantizer
 
-* decode load of the dac switches
-xchp hp 0 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 mf=1
-xchn hn 0 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 mf=1
-xclp lp 0 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 mf=1
-xcln ln 0 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 mf=1
+* decode inputs of the four dac switches
+xcplus plus 0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 mf=1
+xcminus minus 0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 mf=1
+xcplusb plusb 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mf=1
+xcbelowb belowb 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mf=1
 
 .control
 set num_threads=1
 
-* trip point of the +0.5 FS threshold, in uV from 0.5 V
+* trip point of the +0.5 FS threshold in uV from 0.5 V, tie in the cycle strobed near 304 ns, after a decision of 0
 * the last steps run at 20 ps, because 1 ns steps tip the latch by numerical error near a tie
-let tightest = 100
+* a comparator output that falls before the strobe does is a reversal
+let falls = 0
 let low = -100000
 let high = 100000
 let step = 0
-while step < 20
+while step < 26
   let middle = (low + high)/2
   set trial = "$&middle"
   alterparam shift = $trial
   alterparam small = 0
   reset
-  save hp hn strobe p2d vdd
+  save hp xquantizer.hn xquantizer.lp ln plus strobe vdd
+  let count = 0
   if step < 12
-    tran 1n 215n
+    tran 1n 325n
   else
-    tran 1n 215n 0 0.02n
-    let ready = v(hp) + v(hn)
+    tran 1n 325n 0 0.02n
     let half = 0.5*v(vdd)[0]
-    meas tran valid when ready=$&half rise=1 td=200n
-    meas tran late when v(p2d)=$&half rise=1 td=200n
-    let margin = (late - valid)*1e9
-    set margin = "$&margin"
-  end
-  let last = v(hp)[length(v(hp)) - 1]
-  set decision = "$&last"
-  setplot const
-  if step > 11
-    if $margin < tightest
-      let tightest = $margin
+    meas tran opened when v(strobe)=$&half rise=1 td=295n
+    meas tran closed when v(strobe)=$&half fall=1 td=295n
+    foreach rail hp xquantizer.hn xquantizer.lp ln
+      let drop = 1
+      meas tran drop when v($rail)=$&half fall=1 td=$&opened
+      if drop < closed
+        let count = count + 1
+      end
     end
   end
+  let last = v(plus)[length(v(plus)) - 1]
+  set decision = "$&last"
+  set count = "$&count"
+  setplot const
+  let falls = falls + $count
   if $decision > 0.9
     let high = middle
   else
     let low = middle
   end
   if step = 11
-    let low = middle - 200
-    let high = middle + 200
+    let low = middle - 2000
+    let high = middle + 2000
   end
   let step = step + 1
 end
 let trip = (low + high)/2
 set trip = "$&trip"
+let bracket_uv = high - low
+set falls = "$&falls"
 
+* 10 uV above the trip point after a 0, then 10 mV below and above
 alterparam shift = $trip
 alterparam small = 10u
 reset
-save hp hn strobe p2d vdd
-tran 1n 800n 0 0.02n
+save hp xquantizer.hn xquantizer.lp ln plus plusb belowb minus strobe p2d vdd
+tran 1n 720n 0 0.02n
 meas tran supply find v(vdd) at=10n
 let half = 0.5*supply
-let ready = v(hp) + v(hn)
 
-meas tran strobe1 when v(strobe)=$&half rise=1 td=200n
-meas tran valid1 when ready=$&half rise=1 td=200n
-meas tran late1 when v(p2d)=$&half rise=1 td=200n
-meas tran strobe2 when v(strobe)=$&half rise=1 td=395n
-meas tran valid2 when ready=$&half rise=1 td=395n
-meas tran late2 when v(p2d)=$&half rise=1 td=395n
-meas tran strobe3 when v(strobe)=$&half rise=1 td=590n
-meas tran valid3 when ready=$&half rise=1 td=590n
-meas tran strobe4 when v(strobe)=$&half rise=1 td=785n
-meas tran valid4 when ready=$&half rise=1 td=785n
-meas tran above find v(hp) at=210n
-meas tran below find v(hn) at=405n
+let race = 1
+let decide = 0
+let cycle = 1
+while cycle < 4
+  let from = cycle*195.3125n + 100n
+  meas tran opened when v(strobe)=$&half rise=1 td=$&from
+  meas tran closed when v(strobe)=$&half fall=1 td=$&from
+  meas tran connect when v(p2d)=$&half rise=1 td=$&from
+  foreach rail hp xquantizer.hn xquantizer.lp ln
+    let drop = 1
+    meas tran drop when v($rail)=$&half fall=1 td=$&opened
+    if drop < closed
+      let falls = $falls + 1
+      set falls = "$&falls"
+    end
+  end
 
-let race_margin_ns = const.tightest
-let other = (late1 - valid1)*1e9
-if other < race_margin_ns
-  let race_margin_ns = other
+  * the code lines feed the dac decode, so the last of them to settle makes the gates valid
+  * a code that never moves reads as valid at p2d, which fails the margin
+  let latest = 0
+  foreach line plus plusb belowb minus
+    let moved = 0
+    meas tran moved when v($line)=$&half cross=1 td=$&opened
+    if moved < connect and moved > latest
+      let latest = moved
+    end
+  end
+  let valid = connect
+  if latest > 0
+    let valid = latest
+  end
+  if cycle = 1
+    let race = connect - valid
+  else
+    let delay = valid - opened
+    if delay > decide
+      let decide = delay
+    end
+  end
+  let cycle = cycle + 1
 end
-let other = (late2 - valid2)*1e9
-if other < race_margin_ns
-  let race_margin_ns = other
-end
-let strobe_to_valid_10mv_ns = (valid3 - strobe3)*1e9
-let other = (valid4 - strobe4)*1e9
-if other > strobe_to_valid_10mv_ns
-  let strobe_to_valid_10mv_ns = other
-end
+
+let race_margin_ns = race*1e9
+let strobe_to_valid_10mv_ns = decide*1e9
+let strobe_falls = $falls
 let trip_fs = 0.5 + $trip*1e-6
-let tie_decisions = 0
-if above > half
-  let tie_decisions = tie_decisions + 1
-end
-if below > half
-  let tie_decisions = tie_decisions + 1
-end
 
 print race_margin_ns
 print strobe_to_valid_10mv_ns
-print tie_decisions
+print strobe_falls
 print trip_fs
+print bracket_uv
 .endc
 .end

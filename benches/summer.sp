@@ -28,8 +28,12 @@ rx2n x2nsource x2n 200
 vtest testsource 0 pwl(0 {vdd} 1035n {vdd} 1035.2n 0)
 xtest testsource 0 0 vdd vdd test sky130_fd_sc_hd__inv_2
 
-xsummer up un x1p x1n x2p x2n outp outn p2 p2b p2d test vrefn vrefp vcm vdd 0 summer
-xcompare outp outn dp dn q qb strobe vdd 0 strongarm
+* u branch select as in the quantizer
+xselect p2d test 0 0 vdd vdd uselect sky130_fd_sc_hd__nor2_1
+xselectb uselect 0 0 vdd vdd uselectb sky130_fd_sc_hd__inv_1
+
+xsummer up un x1p x1n x2p x2n outp outn p2 p2b p2d uselect uselectb vrefn vrefp vcm vdd 0 summer
+xcompare outp outn dp dn q qb strobe p2b vdd 0 strongarm
 xcdp dp 0 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 mf=1
 xcdn dn 0 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 mf=1
 

@@ -1,5 +1,6 @@
 navsig test mode: levels -1/4, 0 and +1/4 FS, each after a reset, 16 settling and 128 counted cycles
 .include core.inc
+.include strobe_steps.inc
 
 * cycle k starts at (k+1) periods; levels start at cycles 2, 147 and 292 with one reset cycle each
 .param tneg_end={148*period-10n} tpos_start={293*period-10n}
@@ -16,8 +17,9 @@ rtest test_source test 1k
 rtneg tneg_source tneg 1k
 rtpos tpos_source tpos 1k
 
-.save v(clk) v(plus) v(minus) v(xdut.strobe) v(xdut.p2d) v(xdut.hp) v(xdut.hn) v(xdut.lp) v(xdut.ln)
+.save v(clk) v(plus) v(minus) v(xdut.strobe) v(xdut.p2d) v(xdut.hp) v(xdut.xquant.hn) v(xdut.xquant.lp) v(xdut.ln)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
++ v(xdut.xint1.xnetwork.xdp1.refp_gate) v(xdut.xint1.xnetwork.xdp1.refn_gate) v(xdut.xint1.xnetwork.xdp1.cm_gate)
 .tran 10n {438*period+10n}
 
 .control
@@ -29,6 +31,6 @@ let x2_size = 1000*abs(v(xdut.x2p) - v(xdut.x2n))
 meas tran x2_peak_mv max x2_size from=3u
 set wr_singlescale
 set wr_vecnames
-wrdata testmode_waves.txt v(clk) v(plus) v(minus) v(xdut.strobe) v(xdut.p2d) v(xdut.hp) v(xdut.hn) v(xdut.lp) v(xdut.ln)
+wrdata testmode_waves.txt v(clk) v(plus) v(minus) v(xdut.strobe) v(xdut.p2d) v(xdut.hp) v(xdut.xquant.hn) v(xdut.xquant.lp) v(xdut.ln) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint1.xnetwork.xdp1.refp_gate) v(xdut.xint1.xnetwork.xdp1.refn_gate) v(xdut.xint1.xnetwork.xdp1.cm_gate)
 .endc
 .end

@@ -66,7 +66,7 @@ A 4/0.5 µm input pair gave an offset sigma near 4 mV. An 8/0.75 µm pair with 2
 DAC switch size
 ---------------
 
-The first DAC switch was 46 devices, about 18 of them a test-mode decode repeated in all four instances, and the four made up a third of the core's transistors. The test-level decode is now one shared cell, and each DAC switch is 24 devices with one p2d transistor at the foot of all three pull-down stacks (only one decision conducts at a time). The vcm gate and the test-level outputs are precharged nodes, which float through part of a phase. At ff_hot the vcm gate droops 22 mV and a test-level node floating low reaches 0.28 V, which stays below threshold.
+The first DAC switch was 46 devices, about 18 of them a test-mode decode repeated in all four instances, and the four made up a third of the core's transistors. The test-level decode is now one shared cell, and each DAC switch is 26 devices with one p2d transistor at the foot of all three pull-down stacks (only one code conducts at a time). The test-level outputs are precharged nodes, which float through part of p1d. At ff_hot a test-level node floating low reaches 0.28 V, which stays below threshold. The vcm gate was precharged too until a pulse on the raw comparator rails discharged it for the rest of p2d, and it now has static pull-ups on za and zb.
 
 Sampler stress
 --------------
@@ -76,4 +76,14 @@ At each turn-on the bootstrap capacitor's bottom plate dips to about -0.4 V for 
 Comparator decision reversed at ss_cold
 ---------------------------------------
 
-In the convert bench at ss_cold (cycle 271 of the run), the +0.5 FS comparator first raised hn, then about 3.5 ns after the strobe reversed to hp, which set plus while the -0.5 FS comparator had set minus. Both outputs were then high for a cycle, and the bench refused the count window. The reversal comes after p2 has risen and the summers have begun to reset their top plates to vcm while the strobe is still high. The StrongARM's internal drain nodes lost their reset devices when the cell was cut from 23 to 19 devices, and the latch was still regenerating slowly at ss_cold. This is open: the fix is either the drain reset devices back, or a decision latched before the summers reset.
+In the convert bench at ss_cold (cycle 271 of the run), the +0.5 FS comparator first raised hn, then about 3.5 ns after the strobe reversed to hp, which set plus while the -0.5 FS comparator had set minus. Both outputs were then high for a cycle, and the bench refused the count window. The strobe was the inverse of p1, so both comparators evaluated through all of p2 while the summers reset their top plates and X1 moved, and a decision still open at p2 was finished by the reset rather than by Y. The DAC switches decoded the raw comparator rails with a precharged vcm gate, so the reversal also shorted vrefp to vrefn through the plates. The strobe now ends as hold rises, before p2 starts, so the comparators decide on fixed inputs and are in reset before the summers are. The output latch of each StrongARM holds the code from the end of the strobe, an undecided comparator keeps its previous decision, and both comparators set read +1. The pins and the DAC decode take these latched lines, and the vcm gate of each DAC switch is static.
+
+Strobe ending after p2
+----------------------
+
+The first strobe was a NOR of p1 and hold with a strong series pull-up. It fell 0.52 ns after p2 began to rise at tt, because the NOR switched at a higher level of the slow hold ramp than the start2 gate. The NOR now has a 4 um pull-down on hold against a weak 3 um series pull-up, and start2's hold device is 4 um, so strobe is at 10 % of vdd 0.48 to 1.03 ns before p2 reaches half of vdd. The hold pull-up was lengthened from 0.8 to 1.5 um to keep 2.3 ns of strobe at ff_hot, which puts p1 fall to p2 rise at 7.03 ns at ss_cold.
+
+Comparator flips at the end of the strobe
+-----------------------------------------
+
+With the precharge devices on the strobe, the slow strobe edge turned the precharge on while the tail still conducted, and a comparator could regenerate again during its own reset. The convert bench at ss_cold showed 6 strobes of 292 whose decision changed as the strobe fell. Squaring the strobe with two inverters after hold made it worse in simulation: the 0.5 to 0.8 ns time steps taken across the sharp edge flipped decided latches in 30 strobes of the same run, and the 150-cycle comparator ramp at tt with 1 ns steps changed its output 19 to 32 times away from the trip point (never with 20 ps steps). The precharge devices now take p2b, so the strobe only cuts the tail and precharge begins after p2 rises, and the strobe keeps the NOR's own edge. The comparator ramp then changes its output only within 0.4 us of the trip point.

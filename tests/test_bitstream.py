@@ -1,3 +1,5 @@
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -97,13 +99,112 @@ def test_main_judges_the_race_in_counted_cycles_only(tmp_path, capsys):
     wave = race_wave(1e-9, 2e-9, 6e-9, cycles=12)
     phase = wave["time"] % synthetic.PERIOD
     wave["clk"] = VDD * ((phase > 0.2e-9) & (phase < synthetic.PERIOD / 2))
-    wave["plus"] = wave["minus"] = 0 * wave["time"]
+    wave["plus"] = wave["minus"] = wave["refn_gate"] = 0 * wave["time"]
+    wave["refp_gate"] = wave["cm_gate"] = VDD + 0 * wave["time"]
+    for name in ("x1p", "x1n", "x2p", "x2n"):
+        wave[name] = 0.9 + 0 * wave["time"]
     late = wave["time"] < synthetic.PERIOD
     wave["ln"] = np.where(late, VDD * ((phase > synthetic.PERIOD / 2 + 9e-9) & (phase < synthetic.PERIOD - 1e-9)), wave["ln"])
     path = tmp_path / "wave.txt"
     synthetic.write(path, wave)
-    bitstream.main([str(path), "--vdd", "1.8", "--names", "a,b", "--first", "2", "--pitch", "4", "--length", "3"])
+    bitstream.main([str(path), "--vdd", "1.8", "--names", "a,b", "--first", "2", "--pitch", "4", "--length", "3",
+                   "--settled-from", "0"])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert printed["count_a"] == "0" and printed["race_cycles"] == "6"
     assert float(printed["race_margin_min_ns"]) == pytest.approx(4.0, abs=0.1)
     assert bitstream.race_margins(wave, VDD)[0] == pytest.approx(-3e-9, abs=0.1e-9)
+
+
+def dense(wave, step=0.05e-9):
+    time = np.arange(0, wave["time"][-1], step)
+    return {name: time if name == "time" else np.interp(time, wave["time"], values) for name, values in wave.items()}
+
+
+def strobe_time(cycle):
+    return cycle * synthetic.PERIOD + synthetic.PERIOD / 2 + 0.3e-9
+
+
+def test_clean_strobes_have_no_fault():
+    faults, judged = bitstream.strobe_faults(synthetic.core_wave([1, 0, -1, 1, 0, -1]), VDD)
+    assert len(faults) == 0 and judged == 6
+
+
+def test_reversal_case_is_refused(capsys):
+    path = pathlib.Path(__file__).parent / "cases" / "reversal_wave.txt"
+    bitstream.main([str(path), "--vdd", "1.8", "--names", "a", "--first", "0", "--pitch", "1", "--length", "5",
+                    "--settled-from", "0"])
+    output = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in output.out.splitlines())
+    assert printed["comparator_faults"] == "1" and printed["strobes_judged"] == "6"
+    assert f"{strobe_time(3) * 1e9:.1f} ns" in output.err
+
+
+@pytest.mark.parametrize("fault", ["early fall", "both high", "late rise", "stuck high"])
+def test_each_rail_fault_is_found(fault):
+    wave = dense(synthetic.core_wave([1, 0, -1, 0]))
+    time = wave["time"]
+    start = strobe_time(2)
+    if fault == "early fall":
+        wave["ln"] = np.where((time > start + 2e-9) & (time < start + 2.5e-9), 0.0, wave["ln"])
+    elif fault == "both high":
+        wave["hp"] = np.maximum(wave["hp"], wave["hn"] * (time > start) * (time < start + 5e-9))
+    elif fault == "late rise":
+        wave["lp"] = np.where((time > start + 6e-9) & (time < start + 7e-9), VDD, wave["lp"])
+    else:
+        wave["hn"] = np.where((time > start - 10e-9) & (time < start + 5e-9), VDD, wave["hn"])
+    faults, judged = bitstream.strobe_faults(wave, VDD)
+    assert judged == 4
+    assert faults == pytest.approx([start], abs=0.2e-9)
+
+
+def test_reversal_is_found_in_either_direction():
+    for codes in ([0, 1, 0], [0, 0, 1]):
+        faults, _ = bitstream.strobe_faults(synthetic.core_wave(codes, reversal=(1, 2e-9)), VDD)
+        assert faults == pytest.approx([strobe_time(1)], abs=0.2e-9)
+
+
+def test_dac_levels_follow_the_gates():
+    wave = synthetic.core_wave([1, 0, -1, 1, -1])
+    assert list(bitstream.dac_levels(wave, VDD)) == [1, 0, -1, 1]
+    assert bitstream.dac_mismatches(wave, VDD) == 0
+
+
+def test_swapped_references_are_counted():
+    wave = synthetic.core_wave([1, 0, -1, 1, -1])
+    wave["refp_gate"], wave["refn_gate"] = VDD - wave["refn_gate"], VDD - wave["refp_gate"]
+    assert list(bitstream.dac_levels(wave, VDD)) == [-1, 0, 1, -1]
+    assert bitstream.dac_mismatches(wave, VDD) == 3
+
+
+def test_two_closed_switches_are_counted():
+    wave = synthetic.core_wave([0, 0, 1, 0])
+    wave["refp_gate"] = np.minimum(wave["refp_gate"], VDD - wave["cm_gate"])
+    assert list(bitstream.dac_levels(wave, VDD)) == [bitstream.CLASH, bitstream.CLASH, 1]
+    assert bitstream.dac_mismatches(wave, VDD) == 2
+
+
+@pytest.mark.parametrize("first, second", [(0.2, -0.3), (-0.3, 0.2)])
+def test_settled_takes_the_largest_of_either_sign(first, second):
+    wave = dense(synthetic.core_wave([0, 0, 0, 0, 0]))
+    split = wave["time"] < 2.5 * synthetic.PERIOD
+    wave["x1p"] = 0.9 + np.where(split, first, second) / 2
+    wave["x1n"] = 0.9 - np.where(split, first, second) / 2
+    assert bitstream.settled(wave, VDD, "x1p", "x1n", start=0) == pytest.approx(0.3)
+
+
+def test_settled_reads_the_end_of_p2_not_the_kick():
+    wave = dense(synthetic.core_wave([0, 0, 0, 0]))
+    phase = wave["time"] % synthetic.PERIOD
+    kick = (phase > synthetic.PERIOD / 2 + 5e-9) & (phase < synthetic.PERIOD / 2 + 15e-9)
+    wave["x1p"] = 0.9 + np.where(kick, 0.3, 0.1)
+    assert bitstream.settled(wave, VDD, "x1p", "x1n", start=0) == pytest.approx(0.1 + 0.1)
+
+
+def test_missing_gate_column_fails(tmp_path):
+    wave = synthetic.core_wave([1, 0, -1])
+    del wave["cm_gate"]
+    path = tmp_path / "wave.txt"
+    synthetic.write(path, wave)
+    with pytest.raises(SystemExit):
+        bitstream.main([str(path), "--vdd", "1.8", "--names", "a", "--first", "0", "--pitch", "1", "--length", "2",
+                        "--settled-from", "0"])
