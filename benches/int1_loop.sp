@@ -11,20 +11,20 @@ ep2b p2b 0 vdd 0 0
 ep2d p2d 0 vdd 0 1
 ep2db p2db 0 vdd 0 0
 
-* decision held at zero, so the left plates sit at vcm in p2
-ehn hn 0 vdd 0 1
-elp lp 0 vdd 0 1
+* code held at zero, so the left plates sit at vcm in p2
+eplusb plusb 0 vdd 0 1
+ebelowb belowb 0 vdd 0 1
 vclock clock_source 0 0
 vinp inp 0 0.9
 vinn inn 0 0.9
 
 xbias ibias vbp vbpc vbnc vbcm vdd 0 bias
-xnetwork inp inn outp outn sump sumn 0 hn lp 0 p1 p1b p1d p1db p2 p2b p2d p2db 0 vdd 0 0 0
+xnetwork inp inn outp outn sump sumn 0 plusb belowb 0 p1 p1b p1d p1db p2 p2b p2d p2db 0 vdd 0 0 0
 + vrefp vrefn vcm vcmi vdd 0 int1_network
 xota sump sumn drivep driven cmfb vbp vbpc vbnc vbcm vdd 0 ota1
 xcmfb outp outn cmfb p1 p1b p2 p2b vcm vbcm vdd 0 cmfb
 xint2 outp outn x2p x2n p1 p1b p1d p1db p2 p2b p2d p2db 0 vdd vcm vcmi vbp vbpc vbnc vbcm vdd 0 int2
-xquant inp inn outp outn x2p x2n qhp qhn qlp qln qplus qminus p2 p2b p2d 0 0 vrefp vrefn vcm vdd 0 quantizer
+xquant inp inn outp outn x2p x2n qplus qplusb qbelowb qminus qhigh qlow p2 p2b p2d 0 0 vrefp vrefn vcm vdd 0 quantizer
 
 * injection at the amplifier outputs: driver side drivep/driven, load side outp/outn
 vinjp outp drivep dc 0 ac 0

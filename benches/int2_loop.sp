@@ -21,7 +21,7 @@ xbias ibias vbp vbpc vbnc vbcm vdd 0 bias
 xnetwork x1p x1n outp outn sump sumn p1 p1b p1d p1db p2 p2b p2d p2db 0 vdd vcm vcmi vdd 0 int2_network
 xota sump sumn drivep driven cmfb vbp vbpc vbnc vbcm vdd 0 ota2
 xcmfb outp outn cmfb p1 p1b p2 p2b vcm vbcm vdd 0 cmfb
-xquant inp inn x1p x1n outp outn qhp qhn qlp qln qplus qminus p2 p2b p2d 0 0 vrefp vrefn vcm vdd 0 quantizer
+xquant inp inn x1p x1n outp outn qplus qplusb qbelowb qminus qhigh qlow p2 p2b p2d 0 0 vrefp vrefn vcm vdd 0 quantizer
 
 * injection at the amplifier outputs: driver side drivep/driven, load side outp/outn
 vinjp outp drivep dc 0 ac 0
