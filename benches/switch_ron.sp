@@ -47,7 +47,7 @@ xhigh high_plate 0 0 0 0 0 0 0 0 vrefp vrefn high_cm vdd 0 dacswitch
 vhigh_meter vcm high_cm 0
 vhigh high_plate 0 1.4
 
-* the same with p2d running and no decision, since the vcm gate only holds its precharge in p2d
+* the same with p2d running and no code
 xlowclocked low_plate 0 0 0 0 p2d 0 0 0 vrefp vrefn low_clocked_cm vdd 0 dacswitch
 vlow_clocked_meter vcm low_clocked_cm 0
 xhighclocked high_plate 0 0 0 0 p2d 0 0 0 vrefp vrefn high_clocked_cm vdd 0 dacswitch

@@ -132,3 +132,13 @@ Stale instances in the layout build
 -----------------------------------
 
 After the ota1 sinks were moved, LVS found vbcm shorted to vss and sink fingers of 15.5 and 11.8 µm in place of 19.25 µm. Magic had loaded ota1.mag from the previous run and only its paint was erased, so the old device instances stayed under the new ones. Each cell is now cleared of instances before it is drawn, and the layout target deletes the old .mag and GDS files first.
+
+Loop benches at the transient fallback
+--------------------------------------
+
+int1_loop at tt reported an output common mode of 810 mV in p1 against 903 mV in p2. Newton's method found no operating point in the held p1 state, so ngspice fell back to a short transient whose end point is not the dc solution, and both the common mode and the margins came from that point. A .nodeset of the outputs at 0.9 V now lets the dc solution converge in both phases (903.4 mV in each at tt), which moved the differential margin from 72.0 to 72.9 degrees. Both loop benches also print the least Vds - Vdsat of their OTA at each phase, and that figure is a row.
+
+Settling bench during common-mode start-up
+------------------------------------------
+
+The int1 settling bench started from the dc operating point, where the switched-capacitor CMFB leaves the output common mode near 0.2 V, and measured its step in the third cycle. The common mode was then still rising (770 mV at tt, and 1.0 to 1.1 V with an overshoot at ff and 1.62 V, 85 C), so the step carried a common-mode tail of about 1.2 mV that decayed over 60 ns and read 113 ns at that crossing. Sixteen ordinary cycles now precede the two stretched ones, which brings the common mode to 871 mV at tt before the step.
