@@ -202,7 +202,7 @@ C {lab_pin.sym} 20 990 0 0 {name=l130 lab=vss}
 C {lab_pin.sym} -20 960 0 0 {name=l131 lab=p1d}
 C {lab_pin.sym} 20 960 0 0 {name=l132 lab=vss}
 T {weak pull-up: hold ramps over the decision time} 40 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 960 0 0 {name=Mholdp L=1.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 260 960 0 0 {name=Mholdp L=0.8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 930 0 0 {name=l133 lab=vdd}
 C {lab_pin.sym} 280 990 0 0 {name=l134 lab=hold}
 C {lab_pin.sym} 240 960 0 0 {name=l135 lab=p1d}

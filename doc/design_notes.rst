@@ -81,9 +81,9 @@ In the convert bench at ss_cold (cycle 271 of the run), the +0.5 FS comparator f
 Strobe ending after p2
 ----------------------
 
-The first strobe was a NOR of p1 and hold with a strong series pull-up. It fell 0.52 ns after p2 began to rise at tt, because the NOR switched at a higher level of the slow hold ramp than the start2 gate. The NOR now has a 4 um pull-down on hold against a weak 3 um series pull-up, and start2's hold device is 4 um, so strobe is at 10 % of vdd 0.48 to 1.03 ns before p2 reaches half of vdd. The hold pull-up was lengthened from 0.8 to 1.5 um to keep 2.3 ns of strobe at ff_hot, which puts p1 fall to p2 rise at 7.03 ns at ss_cold.
+The first strobe was a NOR of p1 and hold with a strong series pull-up. It fell 0.52 ns after p2 began to rise at tt, because the NOR switched at a higher level of the slow hold ramp than the start2 gate. The NOR now has a 4 um pull-down on hold against a weak 3 um series pull-up, and start2's hold device is 4 um, so strobe is at 10 % of vdd 0.35 to 0.75 ns before p2 reaches half of vdd. The hold pull-up keeps its 0.8 um length. The strobe then lasts 1.43 ns at ff_hot and 3.63 ns at ss_cold, so even a decision at its very end reaches the pins within 5 ns of the clock's fall, and p1 fall to p2 rise is 4.82 ns at ss_cold.
 
 Comparator flips at the end of the strobe
 -----------------------------------------
 
-With the precharge devices on the strobe, the slow strobe edge turned the precharge on while the tail still conducted, and a comparator could regenerate again during its own reset. The convert bench at ss_cold showed 6 strobes of 292 whose decision changed as the strobe fell. Squaring the strobe with two inverters after hold made it worse in simulation: the 0.5 to 0.8 ns time steps taken across the sharp edge flipped decided latches in 30 strobes of the same run, and the 150-cycle comparator ramp at tt with 1 ns steps changed its output 19 to 32 times away from the trip point (never with 20 ps steps). The precharge devices now take p2b, so the strobe only cuts the tail and precharge begins after p2 rises, and the strobe keeps the NOR's own edge. The comparator ramp then changes its output only within 0.4 us of the trip point.
+With the precharge devices on the strobe, the slow strobe edge turned the precharge on while the tail still conducted, and a comparator could regenerate again during its own reset. The convert bench at ss_cold showed 6 strobes of 292 whose decision changed as the strobe fell. Squaring the strobe with two inverters after hold made it worse in simulation: the 0.5 to 0.8 ns time steps taken across the sharp edge flipped decided latches in 30 strobes of the same run, and the 150-cycle comparator ramp at tt with 1 ns steps changed its output 19 to 32 times away from the trip point (never with 20 ps steps). The precharge devices now take p2b, so the strobe only cuts the tail and precharge begins after p2 rises, and the strobe keeps the NOR's own edge. The comparator ramp then changes its output only within 0.4 us of the trip point, but convert at ss_cold still showed 2 such flips in 292 strobes, each in a 1.2 ns step across the strobe's fall. The core benches therefore place a breakpoint every 0.5 ns in the window where the strobe falls, which removed both and cut the run from 12.0 to 10.9 CPU-minutes.
