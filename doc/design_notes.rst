@@ -87,3 +87,8 @@ Comparator flips at the end of the strobe
 -----------------------------------------
 
 With the precharge devices on the strobe, the slow strobe edge turned the precharge on while the tail still conducted, and a comparator could regenerate again during its own reset. The convert bench at ss_cold showed 6 strobes of 292 whose decision changed as the strobe fell. Squaring the strobe with two inverters after hold made it worse in simulation: the 0.5 to 0.8 ns time steps taken across the sharp edge flipped decided latches in 30 strobes of the same run, and the 150-cycle comparator ramp at tt with 1 ns steps changed its output 19 to 32 times away from the trip point (never with 20 ps steps). The precharge devices now take p2b, so the strobe only cuts the tail and precharge begins after p2 rises, and the strobe keeps the NOR's own edge. The comparator ramp then changes its output only within 0.4 us of the trip point, but convert at ss_cold still showed 2 such flips in 292 strobes, each in a 1.2 ns step across the strobe's fall. The core benches therefore place a breakpoint every 0.5 ns in the window where the strobe falls, which removed both and cut the run from 12.0 to 10.9 CPU-minutes.
+
+Race bench trip window
+----------------------
+
+After the precharge moved to p2b, the race bench at ss_cold reported a margin of 0 ns, because the cycle 10 uV above the bisected trip point decided 0. The coarse bisection runs at 1 ns steps, and its result had landed more than 200 uV from the trip point that the fine steps then searched around, so the fine steps converged on the edge of their window. The fine search now spans 2 mV either side in 14 steps, which ends in a bracket of 0.24 uV.
