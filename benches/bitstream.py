@@ -42,25 +42,32 @@ def window_counts(codes, starts, length):
 
 
 def race_margins(wave, vdd):
-    """p2d rise minus the later of the two comparators' decisions, for every cycle from the first strobe."""
+    """p2d rise minus the later of the two comparators' decisions, for every cycle from the first strobe.
+
+    A comparator that does not decide within a strobe is left out of that cycle's margin."""
     time = wave["time"]
     strobes = waves.crossings(time, wave["strobe"], vdd / 2)
     p2d = waves.crossings(time, wave["p2d"], vdd / 2)
     rises = {rail: waves.crossings(time, wave[rail], vdd / 2) for rail in ("hp", "hn", "lp", "ln")}
     margins = []
+    decided = {("hp", "hn"): False, ("lp", "ln"): False}
     for strobe in strobes:
         later = p2d[p2d > strobe]
         if len(later) == 0:
             break
-        valid = []
-        for pair in (("hp", "hn"), ("lp", "ln")):
+        # a comparator still undecided when its strobe ends keeps the code it latched before
+        valid = [strobe]
+        for pair in decided:
             found = [edge for rail in pair for edge in rises[rail] if strobe < edge < later[0] + 50e-9]
-            if not found:
-                raise CodeError(f"no decision of {'/'.join(pair)} after the strobe at {strobe * 1e9:.1f} ns")
-            valid.append(min(found))
+            if found:
+                decided[pair] = True
+                valid.append(min(found))
         margins.append(later[0] - max(valid))
     if not margins:
         raise CodeError("no strobe is followed by a p2d rise")
+    for pair, seen in decided.items():
+        if not seen:
+            raise CodeError(f"no decision of {'/'.join(pair)} after any strobe")
     return np.array(margins)
 
 
@@ -158,6 +165,11 @@ def main(arguments=None):
         every = race_margins(wave, options.vdd)
         margins = np.concatenate([window(every, start, options.length) for start in starts])
         faults, judged = strobe_faults(wave, options.vdd)
+        # judged in the counted cycles like the race: the first cycles start from an unsettled common mode
+        edges = waves.crossings(wave["time"], wave["clk"], options.vdd / 2)
+        cycles = np.searchsorted(edges, faults) - 1
+        counted = [fault for fault, cycle in zip(faults, cycles)
+                   if any(start <= cycle < start + options.length for start in starts)]
         mismatches = dac_mismatches(wave, options.vdd)
         x1 = settled(wave, options.vdd, "x1p", "x1n", options.settled_from * 1e-6)
         x2 = settled(wave, options.vdd, "x2p", "x2n", options.settled_from * 1e-6)
@@ -167,7 +179,8 @@ def main(arguments=None):
         print(f"count_{name} = {count}")
     print(f"race_margin_min_ns = {margins.min() * 1e9:.3f}")
     print(f"race_cycles = {len(margins)}")
-    print(f"comparator_faults = {len(faults)}")
+    print(f"comparator_faults = {len(counted)}")
+    print(f"comparator_faults_all = {len(faults)}")
     print(f"strobes_judged = {judged}")
     print(f"dac_mismatch_cycles = {mismatches}")
     print(f"x1_settled_mv = {x1 * 1e3:.1f}")

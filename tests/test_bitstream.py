@@ -208,3 +208,20 @@ def test_missing_gate_column_fails(tmp_path):
     with pytest.raises(SystemExit):
         bitstream.main([str(path), "--vdd", "1.8", "--names", "a", "--first", "0", "--pitch", "1", "--length", "2",
                         "--settled-from", "0"])
+
+
+def test_faults_outside_the_counted_cycles_are_reported_apart(tmp_path, capsys):
+    path = tmp_path / "wave.txt"
+    synthetic.write(path, synthetic.core_wave([1, 0, -1, 1, 0, 0], reversal=(0, 2e-9)))
+    bitstream.main([str(path), "--vdd", "1.8", "--names", "a", "--first", "1", "--pitch", "1", "--length", "4",
+                    "--settled-from", "0"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["comparator_faults"] == "0" and printed["comparator_faults_all"] == "1"
+
+
+def test_an_undecided_comparator_is_left_out_of_its_cycle():
+    wave = race_wave(1e-9, 2.5e-9, 6e-9)
+    first = wave["time"] < synthetic.PERIOD
+    wave["ln"] = np.where(first, 0.0, wave["ln"])
+    margins = bitstream.race_margins(wave, VDD)
+    assert margins == pytest.approx([5e-9, 3.5e-9, 3.5e-9], abs=0.1e-9)
