@@ -92,3 +92,8 @@ Race bench trip window
 ----------------------
 
 After the precharge moved to p2b, the race bench at ss_cold reported a margin of 0 ns, because the cycle 10 uV above the bisected trip point decided 0. The coarse bisection runs at 1 ns steps, and its result had landed more than 200 uV from the trip point that the fine steps then searched around, so the fine steps converged on the edge of their window. The fine search now spans 2 mV either side in 14 steps, which ends in a bracket of 0.24 uV.
+
+Undecided comparators in the reset cycles
+-----------------------------------------
+
+The code reader refused convert at tt, because neither comparator decided within the 2.1 ns strobe of the first reset cycle. The integrators' common modes are still far from vcm in the first cycles after the operating point, so the summers hand the comparators a low common mode and the decision is slow. In the second reset cycle the low comparator's rail crossed its threshold only as the strobe fell. An undecided comparator keeps its latched code by design, so the reader now leaves it out of that cycle's race margin, and it judges comparator faults in the counted cycles while printing the count over all strobes beside them (1 at tt, in that reset cycle).
