@@ -4,8 +4,8 @@ navsig first integrator settling: 1.0 V differential output step in a lengthened
 * 16 ordinary cycles from 100 ns let the common mode settle after the reset, then two
 * cycles with p2 stretched to 400 ns; stretched cycle k starts at t0 + k long
 .param long=497.66n t0={100n+16*period} t1={t0+long} t2={t0+2*long}
-vordinary ordinary 0 pulse(0 {vdd} 100n 2n 2n {period/2-2n} {period} 16)
-vstretched clock_source ordinary pulse(0 {vdd} {t0} 2n 2n {period/2-2n} {long} 2)
+vordinary ordinary 0 pulse(0 {vdd} 100n 0.2n 0.2n {period/2-0.2n} {period} 16)
+vstretched clock_source ordinary pulse(0 {vdd} {t0} 0.2n 0.2n {period/2-0.2n} {long} 2)
 
 * cycle 0 resets, the ordinary cycles take u = 0 and a zero code, stretched cycle 0 takes
 * u = 0 and +1 (x1 to -0.5 V), stretched cycle 1 u = +1 FS and -1 (x1 to +0.5 V)

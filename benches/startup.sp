@@ -25,7 +25,7 @@ ibias vdd ibias pwl(0 0 {ramp} 10u)
 vbench vddbench 0 pwl(0 0 {ramp} {vdd})
 
 * clock runs from the start; reset, test and the levels stay low
-vclock clock_source 0 pulse(0 {vdd} {period} 2n 2n {period/2-2n} {period})
+vclock clock_source 0 pulse(0 {vdd} {period} 0.2n 0.2n {period/2-0.2n} {period})
 xclock1 clock_source 0 0 vddbench vddbench clock_inverted sky130_fd_sc_hd__inv_2
 xclock2 clock_inverted 0 0 vddbench vddbench clk sky130_fd_sc_hd__inv_4
 rinp vcm inp 50
