@@ -10,12 +10,14 @@ The loop is the unity-STF feedforward structure of *Nanometer CMOS Sigma-Delta M
 
 Both integrators are delaying, with gains c1 = c2 = 0.5. The quantizer sees Y = U + 4 X1 + 4 X2 and decides +1 above +0.5 FS, -1 below -0.5 FS, and 0 between. The sums are formed by two passive capacitor networks with opposite thresholds, each read by a StrongARM latch.
 
-The DAC is the first integrator's own sampling capacitor. During p1 each 250 fF unit samples the input through a gate-bootstrapped switch. During p2 its left plate is switched to vrefp, vrefn or vcm. The zero level lies exactly between the two references, so the three charge steps are equal whatever the mismatch between the two sides. Each reference switch closes only on its own comparator output and p2d, so a late decision delays the DAC charge but never connects the previous code.
+The DAC is the first integrator's own sampling capacitor. During p1 each 250 fF unit samples the input through a gate-bootstrapped switch. During p2 its left plate is switched to vrefp, vrefn or vcm. The zero level lies exactly between the two references, so the three charge steps are equal whatever the mismatch between the two sides. The reference switches close on the latched code and p2d, and the pins show the same latched code, so the DAC level equals the output code in every cycle.
 
 Timing
 ------
 
-One period is 195.3 ns. clk high is p1 (sample) and clk low is p2 (integrate). The clock generator makes p1, p2, their delayed versions p1d and p2d for bottom-plate sampling, their complements, and the comparator strobe, which rises just after p1 falls. plus and minus change within 5 ns after clk falls and hold for a full period, so logic samples them on the rising edge of clk.
+One period is 195.3 ns. clk high is p1 (sample) and clk low is p2 (integrate). The clock generator makes p1, p2, their delayed versions p1d and p2d for bottom-plate sampling, their complements, and the comparator strobe. The strobe rises as p1 falls and ends before p2 rises, 1.4 ns (ff_hot) to 3.6 ns (ss_cold) later. The summers keep their inputs until p2 rises and reset only after the comparators are back in reset, so a comparator never decides on moving inputs.
+
+Each StrongARM's output latch holds its decision from the end of the strobe until the next one. A comparator that has not decided by then keeps its previous decision. The code reads +1 whenever the comparator of the +0.5 FS threshold is set, -1 when only the comparator of the -0.5 FS threshold is set, and 0 when neither is. plus and minus change within 5 ns after clk falls and hold for a full period, so logic samples them on the rising edge of clk.
 
 Pins
 ----

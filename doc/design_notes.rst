@@ -152,3 +152,13 @@ Settling bench during common-mode start-up
 ------------------------------------------
 
 The int1 settling bench started from the dc operating point, where the switched-capacitor CMFB leaves the output common mode near 0.2 V, and measured its step in the third cycle. The common mode was then still rising (770 mV at tt, and 1.0 to 1.1 V with an overshoot at ff and 1.62 V, 85 C), so the step carried a common-mode tail of about 1.2 mV that decayed over 60 ns and read 113 ns at that crossing. Sixteen ordinary cycles now precede the two stretched ones, which brings the common mode to 871 mV at tt before the step.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once outside CI at four crossings of the locked ranges (benches/crossed.toml): ss at 1.98 V and -40 C, ff at 1.62 V and 85 C, ss at 1.62 V and -40 C with low resistors and capacitors, and ff at 1.98 V and 85 C with high ones. ota1_ac, ota_op, ota1_noise, ota2_ac, int1_loop and int2_loop held every row at all four. Three rows missed at ff, 1.62 V and 85 C. int1_settle read 113.5 ns there because its bench measured during the common-mode start-up, which is mended above (37.6 ns now). ota2_swing_gain read 44.6 dB against 45 dB, because the output PMOS cascode leaves saturation at 1.25 V. Its margin is set by vbpc and the cascode's threshold alone, and raising vbpc by widening the bias cell's triode device from 3.2 to 4.4 µm gave 46.5 dB there but cost ota1 3 dB of gain at ss_cold, so it was reverted and the miss is listed. switch_droop read 829 µV against 100 µV, because the lvt PMOS of the vcm gate has a threshold of 0.14 V there and its gate sits only 0.22 V above a plate at 1.4 V. It leaks 2.1 nA, which moves a driven plate by 7 µV, and a plate floats only between p1d and p2d, so the miss is listed with no change. The sampler, comparator, summer, clock generator and DAC switch were redesigned during this work and have not yet been run at the crossings.
+
+Clock edge and solver tolerance
+-------------------------------
+
+Two cheaper simulations were tried on the whole core at tt. A clock source with 2 ns edges cut the accepted time points of a 30-cycle run by 31 %, but clk then rose in about 360 ps into the clock generator, and convert read 67 and -60 with 58 comparator faults and 105 cycles whose DAC level differed from the pins, against 64, -64 and none with 0.2 ns edges (clk in about 95 ps). The edges went back to 0.2 ns and the dependence is listed as open. On an intermediate quantizer with those 2 ns edges, reltol = 2e-3 cut the CPU time of convert at tt from 742 to 413 s but raised the cycles whose DAC level differed from the pins from 33 to 199 and moved a count, so it was refused. A larger maximum step (40 ns against 10 ns) saved 9 % of the time points and no time, and itl4 changed nothing.

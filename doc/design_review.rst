@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed. Each finding below is a case that fails on the plan as first written, worked by hand or by the loop's difference equations. The fix is in the design, and the last column names the run that covers it. No requirement was eased.
+R1 to R11 and S1 come from reviews of the plan before any circuit existed, worked by hand or by the loop's difference equations. R12 to R17 come from a review of the first whole core on transistors and its sign-off run. The fix is in the design, and the last column names the run that covers it. No requirement was eased.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +40,7 @@ The plan was reviewed before any circuit existed. Each finding below is a case t
    * - R6
      - medium
      - With the decode p2d·plus, a decision that arrives after p2d first connects the previous code and steps the left plates 1 V the wrong way. At the ±1/4 FS test levels a tie at a threshold occurs in 2 cycles of 8.
-     - The comparators have dual-rail outputs that are both low until the decision, and each reference switch closes only on its own rail and p2d. A late decision then only delays the DAC charge.
+     - The code is latched before p2d rises and the DAC switches close on the latched code and p2d, so a late decision keeps the previous code at the pins and in the DAC alike (R13 replaced the first fix, which gated each reference switch with its own comparator rail).
      - testmode and convert log the race margin of every cycle and print the least; race with a 10 µV overdrive
    * - R7
      - medium
@@ -67,6 +67,36 @@ The plan was reviewed before any circuit existed. Each finding below is a case t
      - A bootstrap capacitor read during its hold phase shows 83 to 86 % of vdd by charge sharing with the switch gate.
      - The start-up row reads it at the end of its charging phase.
      - startup
+   * - R12
+     - high
+     - The strobe was the inverse of p1, so both comparators evaluated through p2 while the summers reset and X1 moved. At ss_cold a tie still open when p2 rose was finished by the reset, and the +0.5 FS comparator reversed 3.5 ns after the strobe.
+     - The strobe is NOR(p1, hold) and ends before p2 rises, 1.4 ns (ff_hot) to 3.6 ns (ss_cold) after p1 falls. The StrongARM precharge takes p2b, so the summers reset only after the comparators are in reset.
+     - race at every corner (bisection to a 0.24 µV tie, race_reversal counts outputs that fall while strobe is high); convert at every corner. race_reversal reads 3 at ss_hot and is listed as open.
+   * - R13
+     - high
+     - The DAC switches decoded the raw comparator rails with a precharged vcm gate, so a reversal connected vrefp and vrefn to the same plates while the pins read +1.
+     - The output latch of each StrongARM holds its decision from the end of the strobe, and an undecided comparator keeps its previous one. The pins and the DAC decode take these latched lines, both comparators set read +1, and the vcm gate is static CMOS.
+     - dacswitch_timing (a reversal inside p2d, and both comparators set, rows dac_overlap and dac_level); convert_dac_code and testmode_dac_code at zero at every corner; sine prints the same count
+   * - R14
+     - medium
+     - The code reader took the first rising edge of each comparator rail and read the pins only at the next clock edge, so a reversal on one comparator passed every row.
+     - For every strobe the reader records every crossing of the four rails until p2d falls, and counts a rail that falls while strobe is high, both rails of one comparator high, and a final state that differs from the first.
+     - tests/test_bitstream.py with the synthetic reversal of tests/cases/reversal_wave.txt; convert_comparator_faults and testmode_comparator_faults at zero
+   * - R15
+     - high
+     - The bootstrap bottom plate dipped to -0.4 V at turn-on (2.25 V gate to source at ff_hot), and the shield device saw vin + Vtn (2.1 V at ss_cold).
+     - The switch gate is driven by an inverter that runs between the two plates of the bootstrap capacitor, the switch and its drivers sit in a well tied to the bottom plate, and the clamp and shield devices are gone. The lasting stress is now within 10 mV of vdd.
+     - sampler_stress at every corner. Spikes of 73 to 104 mV above vdd under 1 ns at the clock edges remain, so the row is listed as open.
+   * - R16
+     - high
+     - The core cost 1.1 s of CPU a cycle alone and 2.3 to 2.5 s inside a sign-off, so the sine record sat outside CI and a 2-core machine would miss CI's time.
+     - sampler_hd runs at 20 kHz on 256 samples (2 minutes a corner against 14). A 2 ns clock-source edge and reltol = 2e-3 were tried and refused. The core has not become cheaper, so the sine record stays outside CI.
+     - CPU per cycle and the summed run time of a clean-clone sign-off in the README's benchmark table; core_speed stays open
+   * - R17
+     - medium
+     - The sine estimate counts bins 5 to 8 only, which reads white noise about 4 dB optimistic and scatters over more than 10 dB from record to record.
+     - The transistor sine figure states the record-to-record spread of its estimator. The model's whole-band estimator belongs to the model, which is not built yet.
+     - benches/record_spread.py and tests/test_record_spread.py (ideal loop: 84.8 to 99.5 dB, median 93.1 dB over 64 records)
    * - S1
      - high
      - The self-test had no defined start, completion or result lifetime. A tester that polls pass after raising vdd can read the result of the previous run and ship a failing part.
