@@ -73,16 +73,8 @@ proc int1_core {} {
         set y [expr {$origin + $y1 - 1000}]
     }
 
-    set k 0
-    foreach net $left_nets {
-        dict set trunk_x $net [expr {$xmin - 800 - $k * 640}]
-        incr k
-    }
-    set k 0
-    foreach net $right_nets {
-        dict set trunk_x $net [expr {$xmax + 800 + $k * 640}]
-        incr k
-    }
+    set trunk_x [side_tracks [dict create] $left_nets [expr {$xmin - 800}] -640]
+    set trunk_x [side_tracks $trunk_x $right_nets [expr {$xmax + 800}] 640]
 
     # jogs from each part's terminals on the trunk's side
     set reach [dict create]

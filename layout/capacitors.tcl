@@ -65,17 +65,8 @@ proc capacitor_array {cell pattern units left_spines right_spines dummy} {
     # metal3 spines for bottom plates, metal5 for top plates
     set array_left [expr {$x_first + $ux1}]
     set array_right [expr {$x_first + ($columns - 1) * $pitch_x + $ux2}]
-    set spine_x [dict create]
-    set k 0
-    foreach net $left_spines {
-        dict set spine_x $net [expr {$array_left - 400 - $k * 500}]
-        incr k
-    }
-    set k 0
-    foreach net $right_spines {
-        dict set spine_x $net [expr {$array_right + 400 + $k * 500}]
-        incr k
-    }
+    set spine_x [side_tracks [dict create] $left_spines [expr {$array_left - 400}] -500]
+    set spine_x [side_tracks $spine_x $right_spines [expr {$array_right + 400}] 500]
     set spans [dict create]
     dict for {key xs} $lines {
         lassign $key layer net y

@@ -14,6 +14,16 @@ proc open_cell {name} {
     box 0 0 0 0
 }
 
+# tracks beside a block, one net each, stepping away from its edge
+proc side_tracks {positions nets start pitch} {
+    set k 0
+    foreach net $nets {
+        dict set positions $net [expr {$start + $k * $pitch}]
+        incr k
+    }
+    return $positions
+}
+
 # kit devices
 set device_cache [dict create]
 set device_count 0
