@@ -1,5 +1,5 @@
 set here [file normalize [file dirname [info script]]]
-foreach part {common route ota1 cmfb capacitors switches assembly} {
+foreach part {common route ota1 cmfb capacitors switches leaves assembly} {
     source $here/$part.tcl
 }
 snap internal
@@ -24,7 +24,7 @@ proc build {cell} {
     }
 }
 
-set cells {ota1 cmfb int1_cs int1_ci int1_switches int1_core}
+set cells {ota1 cmfb int1_cs int1_ci int1_switches sampler dacswitch testlevel int1_core}
 if {[info exists ::env(CELLS)]} {
     set cells $::env(CELLS)
 }
