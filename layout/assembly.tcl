@@ -39,17 +39,46 @@ proc jog_heights {requests keepouts} {
     return $result
 }
 
-# the drawn parts of int1 stacked on one axis, p side on the left, each
-# terminal reaching a metal5 trunk beside the stack on a metal4 jog
+# the parts of int1 stacked on one axis, p side on the left, each terminal
+# reaching a metal5 trunk beside the stack on a metal4 jog. Units 2 to 4 of
+# each side are three copies of the sampler and of the DAC switch.
 proc int1_core {} {
     global terminals keepouts
-    set parts {int1_cs {} int1_ci {} int1_switches {} ota1 {inp sump inn sumn outp x1p outn x1n} cmfb {outp x1p outn x1n}}
-    set left_nets {lp1 lp2 rp sumn x1p cmfb vcmi p1 p2 reset vbcm vbp vbpc vbnc vss}
-    set right_nets {ln1 ln2 rn sump x1n resetb p1b p2b vcm vdd}
-    set ports {lp1 lp2 ln1 ln2 sump sumn x1p x1n vcmi p1 p1b p2 p2b reset resetb vcm vbp vbpc vbnc vbcm vdd vss}
+    set dac_p {plate lp1 up plus dn minus za plusb zb belowb tp p1tp tn p1tn tz p1tz}
+    set dac_p2 {plate lp2 up plus dn minus za plusb zb belowb tp vss tn vss tz p1t}
+    set dac_n {plate ln1 up minus dn plus za plusb zb belowb tp p1tn tn p1tp tz p1tz}
+    set dac_n2 {plate ln2 up minus dn plus za plusb zb belowb tp vss tn vss tz p1t}
+    set parts [list \
+        xsp1 sampler {in inp out lp1} \
+        xsp2a sampler {in inp out lp2} \
+        xsp2b sampler {in inp out lp2} \
+        xsp2c sampler {in inp out lp2} \
+        xdp1 dacswitch $dac_p \
+        xdp2a dacswitch $dac_p2 \
+        xdp2b dacswitch $dac_p2 \
+        xdp2c dacswitch $dac_p2 \
+        xtest testlevel {} \
+        xint1_cs int1_cs {} \
+        xint1_ci int1_ci {} \
+        xint1_switches int1_switches {} \
+        xota1 ota1 {inp sump inn sumn outp x1p outn x1n} \
+        xcmfb cmfb {outp x1p outn x1n} \
+        xdn1 dacswitch $dac_n \
+        xdn2a dacswitch $dac_n2 \
+        xdn2b dacswitch $dac_n2 \
+        xdn2c dacswitch $dac_n2 \
+        xsn1 sampler {in inn out ln1} \
+        xsn2a sampler {in inn out ln2} \
+        xsn2b sampler {in inn out ln2} \
+        xsn2c sampler {in inn out ln2}]
+    set left_nets {lp1 lp2 rp sumn x1p cmfb vcmi p1 p2 reset vbcm vbp vbpc vbnc vss inp p1d test tpos plus minus p2d p1tp p1t vrefn}
+    set right_nets {ln1 ln2 rn sump x1n resetb p1b p2b vcm vdd inn p1db tneg plusb belowb p1tn p1tz vrefp}
+    set ports {inp inn sump sumn x1p x1n plus plusb belowb minus vcmi p1 p1b p1d p1db p2 p2b p2d reset resetb test tpos tneg
+        vrefp vrefn vcm vbp vbpc vbnc vbcm vdd vss}
 
     set extents [dict create]
-    foreach {cell names} $parts {
+    foreach {instance cell names} $parts {
+        if {[dict exists $extents $cell]} continue
         load $cell
         select top cell
         dict set extents $cell [box values]
@@ -60,14 +89,14 @@ proc int1_core {} {
     set y 0
     set xmin 0
     set xmax 0
-    foreach {cell names} $parts {
+    foreach {instance cell names} $parts {
         lassign [dict get $extents $cell] x1 y1 x2 y2
         set origin [expr {$y - $y2}]
         box 0 $origin 0 $origin
         getcell $cell child 0 0 parent 0 $origin
-        identify x$cell
+        identify $instance
         select clear
-        dict set origins $cell $origin
+        dict set origins $instance $origin
         set xmin [expr {min($xmin, $x1)}]
         set xmax [expr {max($xmax, $x2)}]
         set y [expr {$origin + $y1 - 1000}]
@@ -78,8 +107,8 @@ proc int1_core {} {
 
     # jogs from each part's terminals on the trunk's side
     set reach [dict create]
-    foreach {cell names} $parts {
-        set origin [dict get $origins $cell]
+    foreach {instance cell names} $parts {
+        set origin [dict get $origins $instance]
         set bands {}
         if {[dict exists $keepouts $cell]} {
             set bands [dict get $keepouts $cell]
@@ -93,11 +122,11 @@ proc int1_core {} {
                 set net [expr {[dict exists $names $local] ? [dict get $names $local] : $local}]
                 if {$tside ne $side || $net ni $nets} continue
                 set margin [expr {$layer eq "metal5" ? 142 : 40}]
-                lappend requests [list $net [expr {$y1 + $margin}] [expr {$y2 - $margin}]]
-                dict set found $net [list $layer [expr {($x1 + $x2) / 2}]]
+                lappend requests [list $local [expr {$y1 + $margin}] [expr {$y2 - $margin}]]
+                dict set found $local [list $layer [expr {($x1 + $x2) / 2}] $net]
             }
-            dict for {net height} [jog_heights $requests $bands] {
-                lassign [dict get $found $net] layer x
+            dict for {local height} [jog_heights $requests $bands] {
+                lassign [dict get $found $local] layer x net
                 set y [expr {$origin + $height}]
                 set tx [dict get $trunk_x $net]
                 rect metal4 $x [expr {$y - 140}] $tx [expr {$y + 140}]

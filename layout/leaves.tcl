@@ -51,9 +51,10 @@ proc deep_well {extents side} {
 
 # rows of single-finger devices, one centred device or a pair each, every
 # device {name type w l net net gate body} and every capacitor
-# {name mim w l top bottom}; deep_well and end_well enclose rows in an
-# isolated p-well
-proc leaf {cell rows ports} {
+# {name mim w l top bottom}. deep_well and end_well enclose rows in an
+# isolated p-well. Nets in both get a track on each side, so that the
+# level above can reach them from either.
+proc leaf {cell rows ports {both {}}} {
     open_cell $cell
 
     set half 0
@@ -88,6 +89,10 @@ proc leaf {cell rows ports} {
         if {$net ni $left && $net ni $right} {lappend left $net}
     }
     if {"vdd" ni $left} {lappend left vdd}
+    foreach net $both {
+        if {$net ni $left} {lappend left $net}
+        if {$net ni $right} {lappend right $net}
+    }
     channel_setup [expr {-$half - 400}] [expr {$half + 400}] 320 $left $right
 
     set y 0
@@ -168,7 +173,7 @@ proc dacswitch {} {
         {{xmtz n 1 0.15 cm_gate_b vss tz vss} {xmptz p 1.26 0.15 cm_gate_b cm_pull tz vdd}}
         {{xmncm n 0.42 0.15 cm_gate vss cm_gate_b vss} {xmpcm p 0.84 0.15 cm_gate vdd cm_gate_b vdd}}
         {{xmpza p 1.26 0.15 cm_pull vdd za vdd} {xmpzb p 1.26 0.15 cm_pull vdd zb vdd}}
-    } {plate up dn za zb p2d tp tn tz vrefp vrefn vcm vdd vss}]
+    } {plate up dn za zb p2d tp tn tz vrefp vrefn vcm vdd vss} {za}]
 }
 
 # the switch and its gate drivers sit in a p-well isolated by a deep n-well
@@ -186,5 +191,5 @@ proc sampler {} {
         end_well
         {{xmnenable1 n 0.42 0.15 enable vss test vss} {xmnenable2 n 0.42 0.15 enable vss p1db vss}}
         {{xmndischarge n 0.42 0.15 discharge vss enable vss} {xmdischarge n 8 0.5 boot_bottom vss discharge vss}}
-    } {in out p1d p1db test vdd vss}]
+    } {in out p1d p1db test vdd vss} {out}]
 }
