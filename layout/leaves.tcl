@@ -49,6 +49,40 @@ proc deep_well {extents side} {
     return [list $x1 $y1 $x2 $y2]
 }
 
+# a bus in a gap between rows, where it adds the least track to either side,
+# keeps a shared net off the long run down to the bottom of the cell
+proc bus_heights {gaps} {
+    global channel
+    set spans [dict get $channel reach]
+    set heights [dict create]
+    set shared {}
+    dict for {net x} [dict get $channel left] {
+        if {[dict exists $channel right $net]} {
+            lappend shared $net
+        }
+    }
+    foreach net $shared {
+        set best ""
+        foreach y $gaps {
+            set cost 0
+            foreach side {left right} {
+                if {![dict exists $spans [list $side $net]]} continue
+                lassign [dict get $spans [list $side $net]] y1 y2
+                set cost [expr {$cost + max(0, $y1 - $y, $y - $y2)}]
+            }
+            if {$best eq "" || $cost < $best_cost} {
+                set best $y
+                set best_cost $cost
+            }
+        }
+        if {$best ne ""} {
+            dict set heights $net $best
+            set gaps [lsearch -all -inline -not -exact $gaps $best]
+        }
+    }
+    return $heights
+}
+
 # rows of single-finger devices, one centred device or a pair each, every
 # device {name type w l net net gate body} and every capacitor
 # {name mim w l top bottom}. deep_well and end_well enclose rows in an
@@ -97,6 +131,7 @@ proc leaf {cell rows ports {both {}}} {
 
     set y 0
     set well {}
+    set gaps {}
     foreach row $rows {
         if {$row eq "deep_well"} {
             set y [expr {$y - 1100}]
@@ -120,6 +155,8 @@ proc leaf {cell rows ports {both {}}} {
         } else {
             lassign [place_pair $y {*}$infos $names] placed y
         }
+        set bottom [tcl::mathfunc::min {*}[lmap device $placed {lindex [dict get $device extent] 1}]]
+        lappend gaps [expr {$bottom - 120}] [expr {$bottom - 360}]
         foreach device $placed spec $row info $infos side {left right} {
             if {$spec eq ""} break
             lassign $spec name type w l first second gate body
@@ -140,7 +177,8 @@ proc leaf {cell rows ports {both {}}} {
         }
     }
 
-    finish_channels [expr {$y - 200}] 300 $ports
+    # the last row's gap is the bottom bus area
+    finish_channels [expr {$y - 200}] 300 $ports [bus_heights [lrange $gaps 0 end-2]]
     select top cell
     return $cell
 }

@@ -188,8 +188,9 @@ proc finger_gates {placed side fingers x_track} {
     return $y
 }
 
-# tracks, and the buses that join a net's two tracks below the devices
-proc finish_channels {bus_y bus_pitch ports} {
+# tracks, and the buses that join a net's two tracks below the devices, or
+# at the height given in heights
+proc finish_channels {bus_y bus_pitch ports {heights {}}} {
     global channel
     set shared {}
     dict for {net x} [dict get $channel left] {
@@ -201,12 +202,17 @@ proc finish_channels {bus_y bus_pitch ports} {
     foreach net $shared {
         set xl [track_x left $net]
         set xr [track_x right $net]
-        rect metal2 $xl [expr {$y - 50}] $xr [expr {$y + 50}]
-        via2 $xl $y
-        via2 $xr $y
-        reach left $net $y
-        reach right $net $y
-        set y [expr {$y - $bus_pitch}]
+        if {[dict exists $heights $net]} {
+            set height [dict get $heights $net]
+        } else {
+            set height $y
+            set y [expr {$y - $bus_pitch}]
+        }
+        rect metal2 $xl [expr {$height - 50}] $xr [expr {$height + 50}]
+        via2 $xl $height
+        via2 $xr $height
+        reach left $net $height
+        reach right $net $height
     }
     set labelled {}
     dict for {key span} [dict get $channel reach] {
