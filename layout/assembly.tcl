@@ -41,7 +41,8 @@ proc jog_heights {requests keepouts} {
 
 # the parts of int1 stacked on one axis, p side on the left, each terminal
 # reaching a metal5 trunk beside the stack on a metal4 jog. Units 2 to 4 of
-# each side are three copies of the sampler and of the DAC switch.
+# each side are three copies of the sampler and of the DAC switch, and unit 1
+# sits next to the capacitor arrays to keep its plate short.
 proc int1_core {} {
     global terminals keepouts
     set dac_p {plate lp1 up plus dn minus za plusb zb belowb tp p1tp tn p1tn tz p1tz}
@@ -49,14 +50,14 @@ proc int1_core {} {
     set dac_n {plate ln1 up minus dn plus za plusb zb belowb tp p1tn tn p1tp tz p1tz}
     set dac_n2 {plate ln2 up minus dn plus za plusb zb belowb tp vss tn vss tz p1t}
     set parts [list \
-        xsp1 sampler {in inp out lp1} \
-        xsp2a sampler {in inp out lp2} \
-        xsp2b sampler {in inp out lp2} \
         xsp2c sampler {in inp out lp2} \
-        xdp1 dacswitch $dac_p \
-        xdp2a dacswitch $dac_p2 \
-        xdp2b dacswitch $dac_p2 \
         xdp2c dacswitch $dac_p2 \
+        xsp2b sampler {in inp out lp2} \
+        xdp2b dacswitch $dac_p2 \
+        xsp2a sampler {in inp out lp2} \
+        xdp2a dacswitch $dac_p2 \
+        xsp1 sampler {in inp out lp1} \
+        xdp1 dacswitch $dac_p \
         xtest testlevel {} \
         xint1_cs int1_cs {} \
         xint1_ci int1_ci {} \
@@ -64,12 +65,12 @@ proc int1_core {} {
         xota1 ota1 {inp sump inn sumn outp x1p outn x1n} \
         xcmfb cmfb {outp x1p outn x1n} \
         xdn1 dacswitch $dac_n \
-        xdn2a dacswitch $dac_n2 \
-        xdn2b dacswitch $dac_n2 \
-        xdn2c dacswitch $dac_n2 \
         xsn1 sampler {in inn out ln1} \
+        xdn2a dacswitch $dac_n2 \
         xsn2a sampler {in inn out ln2} \
+        xdn2b dacswitch $dac_n2 \
         xsn2b sampler {in inn out ln2} \
+        xdn2c dacswitch $dac_n2 \
         xsn2c sampler {in inn out ln2}]
     set left_nets {lp1 lp2 rp sumn x1p cmfb vcmi p1 p2 reset vbcm vbp vbpc vbnc vss inp p1d test tpos plus minus p2d p1tp p1t vrefn}
     set right_nets {ln1 ln2 rn sump x1n resetb p1b p2b vcm vdd inn p1db tneg plusb belowb p1tn p1tz vrefp}
