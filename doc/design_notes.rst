@@ -143,6 +143,16 @@ Stale instances in the layout build
 
 After the ota1 sinks were moved, LVS found vbcm shorted to vss and sink fingers of 15.5 and 11.8 µm in place of 19.25 µm. Magic had loaded ota1.mag from the previous run and only its paint was erased, so the old device instances stayed under the new ones. Each cell is now cleared of instances before it is drawn, and the layout target deletes the old .mag and GDS files first.
 
+Buses below the leaf cells
+--------------------------
+
+The first extraction of the sampler put 34 fF of wiring on the boosted gate and 35 fF on boot_top, against the 2 fF that the schematic estimates for the gate, and the DAC switch plate carried 28 fF against 10 fF. A net with devices on both sides of a leaf had its two channel tracks joined by a bus below the last row, so a net used only near the top ran its tracks down the whole cell. The leaves now join the two tracks in the row gap nearest the net's devices. This brings the gate to 21 fF, boot_top to 14 fF and the plate to 8 fF, and the total wiring of the sampler, the DAC switch and the test-level decode from 261, 405 and 201 fF to 196, 257 and 139 fF. The gate is still ten times its estimate, and boot_bottom carries 56 fF, 20 fF of it to vdd.
+
+Plate trunks in the int1 stack
+------------------------------
+
+The first stack of the whole int1 placed the samplers and DAC switches of units 2 to 4 between unit 1 and the sampling array, so the metal5 trunk of lp1 ran past six parts and extracted at 164 fF against the 15 fF estimate. Unit 1 of the p side now sits next to the array, which brings lp1 to 88 fF. The n side lies below the integrating array, the switches, ota1 and the CMFB, so ln1 still reads 139 fF, and lp2 and ln2 read 250 and 296 fF against 40 fF.
+
 Loop benches at the transient fallback
 --------------------------------------
 

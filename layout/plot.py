@@ -11,7 +11,10 @@ def main(gds, image):
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.zoom_fit()
-    view.save_image(image, 640, 720)
+    box = view.active_cellview().cell.dbbox()
+    height = 1600
+    width = max(320, round(height * box.width() / box.height()))
+    view.save_image(image, width, height)
 
 
 if __name__ == "__main__":
