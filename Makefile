@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup netlists layout layout_image test check convert sine spread clean
+.PHONY: all setup netlists layout layout_image lvs_netlists test check convert sine spread clean
 
 all: netlists
 
@@ -35,6 +35,16 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 layout_image: layout
 	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PYTHON) layout/plot.py build/layout/int1_core.gds doc/int1_layout.png
+
+# LVS compares the drawn wiring, so the estimated wire loads are left out
+LVS_LEAVES := ota1 cmfb sampler dacswitch testlevel
+
+lvs_netlists: netlists
+	@mkdir -p build/lvs
+	for cell in $(LVS_LEAVES); do grep -v -i '^cwire' build/cells/$$cell.spice >build/lvs/$$cell.spice || exit 1; done
+	{ cat layout/int1_core.spice; sed -n '/^\.subckt int1_network /,/^\.ends/p' netlist/int1.spice; \
+		cat $(addprefix build/lvs/,$(addsuffix .spice,$(LVS_LEAVES))); } | grep -v -i '^cwire' >build/lvs/int1_core.spice
+	@grep -q '^\.subckt int1_network ' build/lvs/int1_core.spice || { echo "build/lvs/int1_core.spice: no int1_network"; exit 1; }
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
