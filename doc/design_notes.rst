@@ -151,7 +151,7 @@ The first extraction of the sampler put 34 fF of wiring on the boosted gate and 
 Plate trunks in the int1 stack
 ------------------------------
 
-The first stack of the whole int1 placed the samplers and DAC switches of units 2 to 4 between unit 1 and the sampling array, so the metal5 trunk of lp1 ran past six parts and extracted at 164 fF against the 15 fF estimate. Unit 1 of the p side now sits next to the array, which brings lp1 to 88 fF. The n side lies below the integrating array, the switches, ota1 and the CMFB, so ln1 still reads 139 fF, and lp2 and ln2 read 250 and 296 fF against 40 fF.
+The first stack of the whole int1 placed the samplers and DAC switches of units 2 to 4 between unit 1 and the sampling array, so the metal5 trunk of lp1 ran past six parts and extracted at 164 fF against the 15 fF estimate, and ln1 at 178 fF. Unit 1 of each side now sits next to the sampling array, which brings lp1 to 113 fF and ln1 to 71 fF. lp2 and ln2 still read 275 and 254 fF against 40 fF, because each trunk runs from its farthest part to the arrays.
 
 Loop benches at the transient fallback
 --------------------------------------

@@ -41,8 +41,8 @@ proc jog_heights {requests keepouts} {
 
 # the parts of int1 stacked on one axis, p side on the left, each terminal
 # reaching a metal5 trunk beside the stack on a metal4 jog. Units 2 to 4 of
-# each side are three copies of the sampler and of the DAC switch, and unit 1
-# sits next to the capacitor arrays to keep its plate short.
+# each side are three copies of the sampler and of the DAC switch, and both
+# units 1 sit next to the sampling array to keep their plates short.
 proc int1_core {} {
     global terminals keepouts
     set dac_p {plate lp1 up plus dn minus za plusb zb belowb tp p1tp tn p1tn tz p1tz}
@@ -59,13 +59,13 @@ proc int1_core {} {
         xsp1 sampler {in inp out lp1} \
         xdp1 dacswitch $dac_p \
         xtest testlevel {} \
+        xdn1 dacswitch $dac_n \
+        xsn1 sampler {in inn out ln1} \
         xint1_cs int1_cs {} \
         xint1_ci int1_ci {} \
         xint1_switches int1_switches {} \
         xota1 ota1 {inp sump inn sumn outp x1p outn x1n} \
         xcmfb cmfb {outp x1p outn x1n} \
-        xdn1 dacswitch $dac_n \
-        xsn1 sampler {in inn out ln1} \
         xdn2a dacswitch $dac_n2 \
         xsn2a sampler {in inn out ln2} \
         xdn2b dacswitch $dac_n2 \
