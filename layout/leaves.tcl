@@ -15,10 +15,10 @@ proc leaf_info {spec} {
 }
 
 proc leaf_nets {spec} {
-    lassign $spec name type w l first second gate body
     if {$spec eq ""} {
         return {}
     }
+    lassign $spec name type w l first second gate body
     return [list $first $second $gate $body]
 }
 
