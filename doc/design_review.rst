@@ -56,7 +56,7 @@ R1 to R11 and S1 come from reviews of the plan before any circuit existed, worke
      - medium
      - The plan did not say how the rows on the extracted first integrator would see the extraction.
      - Once drawn, int1 gets its layout key in the models configuration and a configuration of kind analog of its own.
-     - pending key int1_layout until the layout exists
+     - pending key int1_layout until navsig_int1 and the layout key exist (every part is drawn, with an LVS match outside the sign-off)
    * - R10
      - medium
      - Flicker noise of NMOS folding sinks at L = 1 µm gives about -81 dBFS in band, below the 80 dB row.
