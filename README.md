@@ -18,23 +18,47 @@ NAVSIG is a second-order, 3-level, fully differential switched-capacitor delta-s
 
 ## Results
 
-Every figure below is from the schematic (no layout exists yet), from the `signoff run` of commit de6097e on this machine, at the corner named. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
+Every figure below is from the schematic, from the `signoff run` of commit bcb58eb in a clean clone on this machine (the CI run of that commit), at the corner named. The first integrator is drawn, but its layout is not in the sign-off yet, so no row runs on an extracted layout. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). Worst is the worst corner or mismatch sample, and the margin is its distance to the limit.
 
-| Figure | Result | Limit | Bench |
-|---|---|---|---|
-| Test-mode counts, -1/4, 0, +1/4 FS, 128 cycles | -32, 0, +32 at all four corners; within ±1 in 4 mismatch samples at tt | ±4 of -32, 0, +32 | testmode |
-| ±0.5 FS DC through the pins, 128 cycles | +64, -64 at tt, ss_hot and ff_hot; refused at ss_cold, where one comparator decision reversed (listed as pending) | 64 ± 4 | convert |
-| Cycles from a supply ramp to a settled start | 11 (tt) to 13 (ss_cold) | 32 | startup |
-| First integrator settling, 1.0 V step, 0.05 % | 36.6 (ff_hot) to 57.1 ns (ss_hot) | 70 ns | int1_settle |
-| First integrator phase margin, differential / CMFB | 68.6 / 86.9 deg worst (ss_cold) | 60 deg | int1_loop |
-| Second integrator phase margin, differential / CMFB | 79.6 / 83.7 deg worst | 60 deg | int2_loop |
-| Total power at tt | 0.525 mW | 1.2 mW | power |
-| Least race margin in the counted cycles (p2d rise minus the later decision) | 1.00 ns (convert, ff_hot) | | testmode, convert |
-| -3 dBFS sine at 7.5 kHz, SNDR at tt | 87.0 dB (tone -3.00 dBFS, X2 peak 420 mV), from `make sine` on the cells of commit de6097e, outside CI | 80 dB | sine |
+| Figure | Worst (corner) | Limit | Margin | Bench |
+|---|---|---|---|---|
+| Test-mode counts, -1/4, 0, +1/4 FS, 128 cycles | -32, 0, +32 at all four corners; -33, +1, +33 over 4 mismatch samples at tt | ±4 of -32, 0, +32 | 4; 3 in mismatch | testmode |
+| ±0.5 FS DC through the pins, 128 cycles | +64, -64 at all four corners | 64 ± 4 | 4 | convert |
+| Cycles whose DAC level differs from the pins; comparator faults in the counted cycles | 0 and 0 at all four corners | 0 | 0 | convert, testmode |
+| Cycles from a supply ramp to a settled start | 13 (ss_cold) | 32 | 19 | startup |
+| First integrator settling, 1.0 V step, 0.05 % | 54.4 ns (ss_hot) | 70 ns | 15.6 ns | int1_settle |
+| First integrator phase margin, differential / CMFB | 68.6 / 86.9 deg (ss_cold) | 60 deg | 8.6 / 26.9 deg | int1_loop |
+| Second integrator phase margin, differential / CMFB | 79.6 (ff_hot) / 83.7 deg (ss_cold) | 60 deg | 19.6 / 23.7 deg | int2_loop |
+| Total power at tt | 0.530 mW | 1.2 mW | 0.67 mW | power |
+| Race margin, p2d rise minus the code at the DAC decode, 10 µV | 1.15 ns (ff_hot) | 0.8 ns | 0.35 ns | race |
+| Comparator outputs falling while strobe is high, sub-µV tie | 3 (ss_hot), 0 elsewhere | 0 | -3 (open) | race |
+| Comparator offset sigma, 4 samples at tt; decision at 10 mV | 2.34 mV; 0.70 ns (ss_cold) | 3 mV; 2 ns | 0.66 mV; 1.3 ns | comparator |
+| ota1 gain, unity-gain frequency, slew rate | 58.2 dB (ss_cold), 50.1 MHz (ss_hot), 41.8 V/µs (ss_cold) | 55 dB, 45 MHz, 40 V/µs | 3.2 dB, 5.1 MHz, 1.8 V/µs | ota1_ac |
+| ota1 in-band noise referred to the input (an estimate from .noise) | -99.0 dBFS (ff_hot) | -97 dBFS | 2.0 dB | ota1_noise |
+| ota2 gain at ±0.35 V per side | 47.3 dB (ss_hot) | 45 dB | 2.3 dB | ota2_swing |
+| Sampler HD2 / HD3, -3 dBFS at 20 kHz | -133.2 / -103.8 dBc (ss_hot) | -95 dBc | 38.2 / 8.8 dB | sampler_hd |
+| vdd less the largest voltage across a sampler device | -104 mV (ss_hot) | 0 | -104 mV (open) | sampler_stress |
+| p1 fall to p2 rise; p1 fall to p1d fall | 4.82 ns (ss_cold); 0.45 ns (ff_hot) | 7.6 ns; 0.3 to 2 ns | 2.78 ns; 0.15 ns | clockgen |
 
-The model, the test logic, the layout and the planted faults are not built yet. `signoff/pending` lists them with every row that is not met, and `make check` prints it.
+The rows of the model, the test logic and the flow are not measured yet, and `signoff/pending` lists them with the two open rows above. At the four crossings outside the locked corners (`benches/crossed.toml`), every block's shortest bench met its rows except ota2_swing_gain (44.6 dB at ff, 1.62 V, 85 C), switch_droop (829 µV there) and sampler_stress (as at the locked corners). The design notes give the causes.
 
-The whole core simulates at about 2.3 s CPU per clock cycle at tt (the power bench, 53 cycles in 140 s of CPU), against the plan's ceiling of 1 s. The 2112-cycle sine record therefore took about 78 CPU-minutes and is kept out of CI (`make sine`), so its row stays on the pending list although it is met. The longest bench in CI is testmode, about 18 CPU-minutes per corner and sample. A whole `signoff run` of commit de6097e took 60 minutes of wall time on 8 cores, which misses the 30-minute aim.
+The sine record is not in CI. Its last figure, 87.0 dB SNDR at tt (tone -3.00 dBFS, X2 peak 420 mV), came from `make sine` on the cells of commit de6097e, before the quantizer, DAC switches and sampler were reworked. The 2048-point estimator behind it scatters from record to record: on the ideal loop at -3 dBFS, 64 records that start at the same sine phase after different histories read 84.8 to 99.5 dB, median 93.1 dB (`make spread`).
+
+The model, the test logic, the sign-off of the drawn first integrator and the planted faults are not built yet. `signoff/pending` lists them with every row that is not met, and `make check` prints it.
+
+## Simulation cost
+
+The whole core has 417 MOSFETs and 118 MIM capacitors. The figures below are from one clean-clone `.ci/run` of commit bcb58eb on this machine (8 cores), while Magic and KLayout checks of the layout ran beside it for part of its first 15 minutes. The CPU time alone is from the power bench of commit e9530b4 (the same circuit), run by itself afterwards.
+
+| Measure | Value |
+|---|---|
+| CPU per clock cycle, whole core alone at tt | 1.08 s (power, 53 cycles in 57.3 s of transient analysis; 123 accepted and 34 rejected time points a cycle) |
+| CPU per clock cycle, whole core inside the sign-off | 3.1 s (testmode, 438 cycles in 22.8 min a run) and 3.0 s (convert, 293 cycles in 14.7 min) |
+| Wall time of the clean-clone `.ci/run` | 40.5 min |
+| Run time of the sign-off's 85 runs, summed | 320 min |
+| Largest shares | testmode 183 min (8 runs), convert 59, race 32, comparator 14, sampler_hd 7, startup 7 |
+
+The run time of each run is its wall time, since each ngspice run is one thread and no more runs than cores ran at once. The sum misses the plan's 240 minutes, so a machine with 2 cores could not finish this sign-off within CI's 120 minutes unless its runs are faster there, and the 2113-cycle sine record stays outside CI. A run inside the sign-off costs about three times what it costs alone, because eight runs share the machine. The cost is listed as open (`core_speed`), with the attempts recorded in the design notes.
 
 ## Building and testing
 
@@ -44,8 +68,12 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice, Python 3 wi
 |---|---|
 | `make convert` | Netlists the cells and runs the whole core converting ±0.5 FS DC at the typical corner, printing the counts |
 | `make check` | Runs the unit tests of the measurement scripts, then `signoff run` on each configuration in `signoff/`, then prints the pending list |
+| `make sine` | Runs the 2113-cycle sine record at tt outside CI (`benches/long.toml`) |
+| `make spread` | Prints the record-to-record spread of the sine estimator on the ideal loop |
+| `make layout` | Draws the parts of the first integrator and their stack int1_core in Magic into build/layout |
+| `make layout_image` | Renders doc/int1_layout.png from that layout with KLayout |
 
-`.ci/run` installs what is missing and calls `make check`.
+`.ci/run` installs what is missing and calls `make check`. The crossed corners (ss at 1.98 V and -40 C, ff at 1.62 V and 85 C, and the passives crossed against the transistors) are run outside CI with `signoff sim benches/crossed.toml BENCH --corner NAME`. The layout targets need Magic and KLayout's Python module (`$PYTHON_EXE`), which CI does not use.
 
 ## Layout of the repository
 
@@ -53,7 +81,8 @@ The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice, Python 3 wi
 |---|---|
 | cells/ | xschem leaf schematics and symbols |
 | netlist/ | SPICE subcircuits above the leaves: int1, int2, quantizer, navsig |
-| benches/ | ngspice testbenches and the Python scripts that measure their output |
+| benches/ | ngspice testbenches, the Python scripts that measure their output, and the configurations of runs outside CI |
+| layout/ | the Magic script that draws the first integrator |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests of the scripts, with their inputs in tests/cases/ |
-| doc/ | datasheet, design review and design notes |
+| doc/ | datasheet, design review, design notes and the layout picture |
