@@ -105,7 +105,7 @@ done, pass and both counts hold until the next start or reset.
 Results
 -------
 
-Every figure here is from the schematic (no layout exists yet), from the ``signoff run`` of commit de6097e. Worst means the worst of the four corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
+Every figure here is from the schematic, from the ``signoff run`` of commit bcb58eb in a clean clone. Worst means the worst of the four corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
 
 .. list-table:: Whole core
    :header-rows: 1
@@ -117,19 +117,22 @@ Every figure here is from the schematic (no layout exists yet), from the ``signo
      - -32, 0, +32 at every corner; -33 to +33 over 4 mismatch samples at tt
      - testmode
    * - Counts at ±0.5 FS DC, 128 cycles
-     - +64 and -64 at tt, ss_hot and ff_hot; no valid window at ss_cold
+     - +64 and -64 at every corner
      - convert
+   * - Cycles whose DAC level differs from the pins
+     - 0 at every corner
+     - convert, testmode
    * - Start-up from a supply ramp
-     - 11 to 13 cycles
+     - 13 cycles (ss_cold)
      - startup
    * - Total power at tt
-     - 0.525 mW
+     - 0.530 mW
      - power
-   * - Least race margin in the counted cycles
-     - 1.00 ns (ff_hot)
-     - convert, testmode
+   * - Race margin at 10 µV, p2d rise minus the code at the DAC decode
+     - 1.15 ns (ff_hot)
+     - race
    * - SNDR of a -3 dBFS sine at 7.5 kHz, tt, devices noiseless, outside CI
-     - 87.0 dB
+     - 87.0 dB on the cells of commit de6097e, before the quantizer, DAC switches and sampler were reworked; not rerun since
      - sine (make sine)
 
 .. list-table:: Integrators and blocks, worst corner
@@ -139,10 +142,10 @@ Every figure here is from the schematic (no layout exists yet), from the ``signo
      - Result
      - Bench
    * - First integrator settling to 0.05 % of a 1.0 V step
-     - 57.1 ns (ss_hot)
+     - 54.4 ns (ss_hot)
      - int1_settle
    * - First integrator phase margin, differential and CMFB loops
-     - 68.6 and 86.9 deg
+     - 68.6 and 86.9 deg (ss_cold)
      - int1_loop
    * - Second integrator phase margin, differential and CMFB loops
      - 79.6 and 83.7 deg
@@ -157,23 +160,30 @@ Every figure here is from the schematic (no layout exists yet), from the ``signo
      - 47.3 dB (ss_hot)
      - ota2_swing
    * - Comparator offset sigma, 4 samples at tt
-     - 1.15 mV
+     - 2.34 mV
      - comparator
    * - Comparator decision at 10 mV
-     - 0.63 ns (ss_cold)
+     - 0.70 ns (ss_cold)
      - comparator
-   * - Sampler HD2 and HD3 at -3 dBFS, 2 kHz
-     - -151 and -125 dBc
+   * - Sampler HD2 and HD3 at -3 dBFS, 20 kHz
+     - -133.2 and -103.8 dBc (ss_hot)
      - sampler_hd
    * - p1 and p2 high time, p1 fall to p2 rise
-     - 95.9 and 93.5 ns, 4.5 ns
+     - 95.9 and 93.2 ns, 4.8 ns (ss_cold)
      - clockgen
+
+Layout
+------
+
+The first integrator is drawn by a Magic script (``make layout``) from the kit's device generators. Its parts (ota1, the CMFB, the common-centroid Cs and Ci arrays with dummy rings, the samplers in their deep n-well, the DAC switches, the test-level decode and the right-plate and reset switches) are stacked on one axis in int1_core, 243 by 1858 µm, which has zero DRC errors and matches int1 in LVS. The layout is not yet part of the sign-off, so every figure above is from the schematic.
+
+.. image:: int1_layout.png
 
 Known limits
 ------------
 
-The core simulates at about 2.3 s CPU per clock cycle, so the 2112-cycle sine record takes about 78 CPU-minutes and runs outside CI (``make sine``). Its 87.0 dB is therefore not checked on every landing.
+The core simulates at 1.08 s CPU per clock cycle alone and about 3 s inside a sign-off, so the 2113-cycle sine record runs outside CI (``make sine``) and has not been repeated on the present quantizer and sampler.
 
-At ss_cold the +0.5 FS comparator once reversed its decision after p2 began to reset the summers, which gave both plus and minus for one cycle. The convert rows at ss_cold are open until the comparator is mended.
+In the race bench at ss_hot, 3 comparator outputs fall while the strobe is high during the bisection of a sub-µV tie. The code is latched at the end of the strobe, so a glitch only matters if it changes the latched state, and this is open until its cause is known.
 
-The sampler briefly exceeds vdd across two devices. The model, the test logic, the layout of the first integrator and the planted faults are not built yet.
+The sampler's devices see spikes of up to 104 mV above vdd, each under 1 ns, at the clock edges. The quantizer misreads when the clock reaches the core with edges of about 360 ps instead of about 95 ps. The model, the test logic and the planted faults are not built yet.
