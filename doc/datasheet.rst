@@ -105,7 +105,7 @@ done, pass and both counts hold until the next start or reset.
 Results
 -------
 
-Every figure here is from the schematic, from the ``signoff run`` of commit bcb58eb in a clean clone. Worst means the worst of the four corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
+Every figure here is from the schematic, from the ``signoff run`` of commit 27d5cf3 in a clean clone. Worst means the worst of the four corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
 
 .. list-table:: Whole core
    :header-rows: 1
@@ -182,7 +182,7 @@ The first integrator is drawn by a Magic script (``make layout``) from the kit's
 Known limits
 ------------
 
-The core simulates at 1.08 s CPU per clock cycle alone and about 3 s inside a sign-off, so the 2113-cycle sine record runs outside CI (``make sine``) and has not been repeated on the present quantizer and sampler.
+The core simulates at 1.08 s CPU per clock cycle alone and 1.9 to 2.6 s inside a sign-off, so the 2113-cycle sine record runs outside CI (``make sine``) and has not been repeated on the present quantizer and sampler.
 
 In the race bench at ss_hot, 3 comparator outputs fall while the strobe is high during the bisection of a sub-µV tie. The code is latched at the end of the strobe, so a glitch only matters if it changes the latched state, and this is open until its cause is known.
 

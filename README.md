@@ -18,7 +18,7 @@ NAVSIG is a second-order, 3-level, fully differential switched-capacitor delta-s
 
 ## Results
 
-Every figure below is from the schematic, from the `signoff run` of commit bcb58eb in a clean clone on this machine (the CI run of that commit), at the corner named. The first integrator is drawn, but its layout is not in the sign-off yet, so no row runs on an extracted layout. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). Worst is the worst corner or mismatch sample, and the margin is its distance to the limit.
+Every figure below is from the schematic, from the `signoff run` of commit 27d5cf3 in a clean clone on this machine (a `.ci/run` of that commit; an earlier run of bcb58eb, with the same circuits, gave the same figures), at the corner named. The first integrator is drawn, but its layout is not in the sign-off yet, so no row runs on an extracted layout. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). Worst is the worst corner or mismatch sample, and the margin is its distance to the limit.
 
 | Figure | Worst (corner) | Limit | Margin | Bench |
 |---|---|---|---|---|
@@ -48,17 +48,17 @@ The model, the test logic, the sign-off of the drawn first integrator and the pl
 
 ## Simulation cost
 
-The whole core has 417 MOSFETs and 118 MIM capacitors. The figures below are from one clean-clone `.ci/run` of commit bcb58eb on this machine (8 cores), while Magic and KLayout checks of the layout ran beside it for part of its first 15 minutes. The CPU time alone is from the power bench of commit e9530b4 (the same circuit), run by itself afterwards.
+The whole core has 417 MOSFETs and 118 MIM capacitors. The figures below are from one clean-clone `.ci/run` of commit 27d5cf3 on this machine (8 cores) with nothing else running. The CPU time alone is from the power bench of commit e9530b4 (the same circuit), run by itself.
 
 | Measure | Value |
 |---|---|
 | CPU per clock cycle, whole core alone at tt | 1.08 s (power, 53 cycles in 57.3 s of transient analysis; 123 accepted and 34 rejected time points a cycle) |
-| CPU per clock cycle, whole core inside the sign-off | 3.1 s (testmode, 438 cycles in 22.8 min a run) and 3.0 s (convert, 293 cycles in 14.7 min) |
-| Wall time of the clean-clone `.ci/run` | 40.5 min |
-| Run time of the sign-off's 85 runs, summed | 320 min |
-| Largest shares | testmode 183 min (8 runs), convert 59, race 32, comparator 14, sampler_hd 7, startup 7 |
+| CPU per clock cycle, whole core inside the sign-off | 2.6 s (testmode, 438 cycles in 18.8 min a run) and 1.9 s (convert, 293 cycles in 9.4 min) |
+| Wall time of the clean-clone `.ci/run` | 30.7 min |
+| Run time of the sign-off's 85 runs, summed | 241 min |
+| Largest shares | testmode 150 min (8 runs), convert 38, race 23, comparator 8, sampler_hd 6, startup 4 |
 
-The run time of each run is its wall time, since each ngspice run is one thread and no more runs than cores ran at once. The sum misses the plan's 240 minutes, so a machine with 2 cores could not finish this sign-off within CI's 120 minutes unless its runs are faster there, and the 2113-cycle sine record stays outside CI. A run inside the sign-off costs about three times what it costs alone, because eight runs share the machine. The cost is listed as open (`core_speed`), with the attempts recorded in the design notes.
+The run time of each run is its wall time, since each ngspice run is one thread and no more runs than cores ran at once. An earlier clean-clone run of bcb58eb, with the same circuits but with layout checks and other work beside it, took 40.5 min of wall time and 320 min summed, so the figures move with the machine's load. The sum is at the plan's 240 minutes with no room for the 2113-cycle sine record, which stays outside CI. A run inside the sign-off costs two to three times what it costs alone, because eight runs share the machine. The cost is listed as open (`core_speed`), with the attempts recorded in the design notes.
 
 ## Building and testing
 
