@@ -19,7 +19,7 @@ xinvreset reset_source 0 0 vddbench vddbench resetb sky130_fd_sc_hd__inv_2
 xbufplus plus_source 0 0 vddbench vddbench plus sky130_fd_sc_hd__buf_2
 xinvplus plus_source 0 0 vddbench vddbench plusb sky130_fd_sc_hd__inv_2
 xbufminus minus_source 0 0 vddbench vddbench minus sky130_fd_sc_hd__buf_2
-xinvminus minus_source 0 0 vddbench vddbench minusb sky130_fd_sc_hd__inv_2
+xinvminus minus_source 0 0 vddbench vddbench belowb sky130_fd_sc_hd__inv_2
 rinp inp_source inp 50
 cinp inp 0 2p
 rinn inn_source inn 50
@@ -27,7 +27,7 @@ cinn inn 0 2p
 
 xclockgen clk p1 p1b p1d p1db p2 p2b p2d p2db strobe vdd 0 clockgen
 xbias ibias vbp vbpc vbnc vbcm vdd 0 bias
-xint1 inp inn x1p x1n plus plusb minusb minus p1 p1b p1d p1db p2 p2b p2d p2db reset resetb 0 0 0
+xint1 inp inn x1p x1n plus plusb belowb minus p1 p1b p1d p1db p2 p2b p2d p2db reset resetb 0 0 0
 + vrefp vrefn vcm vcmi vbp vbpc vbnc vbcm vdd 0 int1
 
 * next stage as load: the second integrator and both summers with their comparators
