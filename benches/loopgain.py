@@ -53,22 +53,27 @@ def margin(frequency, gain):
     return crossing, 180 + phase[k] + share * (phase[k + 1] - phase[k])
 
 
+def worst_margin(paths):
+    """Unity-gain frequency and phase margin of the file with the least margin."""
+    results = []
+    for path in paths:
+        frequency, columns = read_complex(path)
+        missing = {"va", "vb", "ia"} - set(columns)
+        if missing:
+            raise LoopError(f"{path}: no column {', '.join(sorted(missing))}")
+        results.append(margin(frequency, loop_gain(columns["va"], columns["vb"], columns["ia"])))
+    return min(results, key=lambda result: result[1])
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("name", help="figure name, such as pm_diff")
     parser.add_argument("files", nargs="+", help="wrdata files with columns va, vb and ia, one for each held phase")
     options = parser.parse_args(arguments)
-    results = []
     try:
-        for path in options.files:
-            frequency, columns = read_complex(path)
-            missing = {"va", "vb", "ia"} - set(columns)
-            if missing:
-                raise LoopError(f"{path}: no column {', '.join(sorted(missing))}")
-            results.append(margin(frequency, loop_gain(columns["va"], columns["vb"], columns["ia"])))
+        crossing, worst = worst_margin(options.files)
     except LoopError as error:
         sys.exit(f"loopgain: {error}")
-    crossing, worst = min(results, key=lambda result: result[1])
     print(f"{options.name}_deg = {worst:.2f}")
     print(f"{options.name}_ugf_mhz = {crossing / 1e6:.2f}")
 

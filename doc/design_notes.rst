@@ -172,3 +172,8 @@ Clock edge and solver tolerance
 -------------------------------
 
 Two cheaper simulations were tried on the whole core at tt. A clock source with 2 ns edges cut the accepted time points of a 30-cycle run by 31 %, but clk then rose in about 360 ps into the clock generator, and convert read 67 and -60 with 58 comparator faults and 105 cycles whose DAC level differed from the pins, against 64, -64 and none with 0.2 ns edges (clk in about 95 ps). The edges went back to 0.2 ns and the dependence is listed as open. On an intermediate quantizer with those 2 ns edges, reltol = 2e-3 cut the CPU time of convert at tt from 742 to 413 s but raised the cycles whose DAC level differed from the pins from 33 to 199 and moved a count, so it was refused. A larger maximum step (40 ns against 10 ns) saved 9 % of the time points and no time, and itl4 changed nothing.
+
+Loop bench blind to the extraction
+----------------------------------
+
+The first int1_loop bench broke the loop between int1_network and an ota1 instance of its own, so it would have simulated the schematic amplifier even after int1 was drawn. It is now a command bench on the int1 cell. A script copies int1 from the netlist that is simulated, moves every gate on sump, sumn and cmfb to a new port, refuses the cut unless the moved gates add up to 170, 170 and 13 µm, and takes the headroom from every transistor whose gate is on those ports or on a bias net. Magic writes some fingers with drain and source swapped, so the headroom takes the magnitude of vds. On the schematic the differential margin is unchanged (72.87 degrees at tt, 68.62 at ss_cold). The CMFB margin, now taken at the sink gates rather than at the outputs, moved from 89.45 to 90.57 degrees at tt and reads 86.98 at ss_cold. On a C-only extraction of the present int1 stack the margins are 75.35 and 93.77 degrees at tt and 72.68 and 89.03 at ss_cold, because the extracted wiring on the outputs and summing nodes lowers the unity-gain frequency from 75 to 58 MHz at tt.
