@@ -45,10 +45,9 @@ def margin(frequency, gain):
     k = below[0]
     share = np.log(magnitude[k]) / np.log(magnitude[k] / magnitude[k + 1])
     phase = np.degrees(np.unwrap(np.angle(gain)))
-    # the loop gain carries no sign inversion, so it starts near 0 degrees, or -90 where an integrator dominates
-    phase -= 360 * np.round(phase[0] / 360)
-    if not -135 < phase[0] < 45:
-        raise LoopError(f"the loop gain starts at {phase[0]:.0f} degrees, so the loop is not negative feedback")
+    # a negative-feedback loop starts near 0 degrees, or -90 where an integrator dominates; an inverted
+    # one starts near -180 or -270 and so reads a margin at or below zero instead of passing as stable
+    phase -= 360 * np.ceil((phase[0] - 45) / 360)
     crossing = np.exp(np.log(frequency[k]) + share * np.log(frequency[k + 1] / frequency[k]))
     return crossing, 180 + phase[k] + share * (phase[k + 1] - phase[k])
 

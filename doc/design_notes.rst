@@ -177,3 +177,8 @@ Loop bench blind to the extraction
 ----------------------------------
 
 The first int1_loop bench broke the loop between int1_network and an ota1 instance of its own, so it would have simulated the schematic amplifier even after int1 was drawn. It is now a command bench on the int1 cell. A script copies int1 from the netlist that is simulated, moves every gate on sump, sumn and cmfb to a new port, refuses the cut unless the moved gates add up to 170, 170 and 13 µm, and takes the headroom from every transistor whose gate is on those ports or on a bias net. Magic writes some fingers with drain and source swapped, so the headroom takes the magnitude of vds. On the schematic the differential margin is unchanged (72.87 degrees at tt, 68.62 at ss_cold). The CMFB margin, now taken at the sink gates rather than at the outputs, moved from 89.45 to 90.57 degrees at tt and reads 86.98 at ss_cold. On a C-only extraction of the present int1 stack the margins are 75.35 and 93.77 degrees at tt and 72.68 and 89.03 at ss_cold, because the extracted wiring on the outputs and summing nodes lowers the unity-gain frequency from 75 to 58 MHz at tt.
+
+Inverted loops in the margin script
+-----------------------------------
+
+The loop-gain script refused a loop gain that started near -180 degrees and exited with an error, so a loop wired as positive feedback gave no figure and a planted fault of that kind could not be told from a broken bench. Its phase is now referred to the range from -315 to 45 degrees at the lowest frequency, so an inverted loop reads its margin less 180 degrees. The second integrator with its integrating capacitors crossed to the outputs on their own sides reads -98.94 degrees at tt against 81.06 degrees when wired correctly.

@@ -47,13 +47,22 @@ def test_phase_margin_of_a_two_pole_loop():
     assert margin == pytest.approx(expected, abs=0.2)
 
 
-def test_inverted_driver_is_not_read_as_stable():
-    loop = two_pole(1000, 1e4, 2e8)
+@pytest.mark.parametrize("second", [2e8, 1e20])
+def test_inverted_loop_reads_no_margin(second):
+    loop = two_pole(1000, 1e4, second)
     va, vb, ia = injections(loop, 1e-3 + 0 * FREQUENCY)
     good = loopgain.margin(FREQUENCY, loopgain.loop_gain(va, vb, ia))[1]
-    with pytest.raises(loopgain.LoopError):
-        loopgain.margin(FREQUENCY, loopgain.loop_gain(-va, vb, ia))
+    inverted = loopgain.margin(FREQUENCY, -loop)[1]
     assert good > 80
+    assert inverted == pytest.approx(good - 180, abs=0.01)
+
+
+def test_inverted_integrator_reads_no_margin():
+    s = 2j * np.pi * FREQUENCY
+    loop = 2 * np.pi * 1e7 / s / (1 + s / (2 * np.pi * 1e8))
+    good = loopgain.margin(FREQUENCY, loop)[1]
+    assert good == pytest.approx(180 - 90 - np.degrees(np.arctan(0.1)), abs=0.3)
+    assert loopgain.margin(FREQUENCY, -loop)[1] == pytest.approx(good - 180, abs=0.01)
 
 
 def test_worst_phase_is_printed_in_either_order(tmp_path, capsys):
