@@ -65,7 +65,7 @@ def logical_lines(path, seen):
         elif stripped and not stripped.startswith("*"):
             joined.append([f"{path}:{number}", re.split(r"\s[;$]", stripped)[0]])
     for origin, line in joined:
-        if line.lower().startswith(".include"):
+        if line.lower().split()[0] in (".include", ".inc"):
             target = line.split(None, 1)[1].strip().strip("'\"") if len(line.split()) > 1 else ""
             if not target:
                 raise CutError(f"{origin}: an include with no file")
