@@ -46,18 +46,18 @@ C {lab_pin.sym} 20 250 0 0 {name=l26 lab=outn}
 C {lab_pin.sym} -20 220 0 0 {name=l27 lab=vbpc}
 C {lab_pin.sym} 20 220 0 0 {name=l28 lab=vdd}
 T {15 uA, L=2 at low density: gain holds at 1.25 V output} -60 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 220 0 0 {name=M8 L=1 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 220 0 0 {name=M8 L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 190 0 0 {name=l29 lab=outp}
 C {lab_pin.sym} 340 250 0 0 {name=l30 lab=foldp}
 C {lab_pin.sym} 300 220 0 0 {name=l31 lab=vbnc}
 C {lab_pin.sym} 340 220 0 0 {name=l32 lab=vss}
-T {same density as ota1: equal fold-node level} 260 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 220 0 0 {name=M9 L=1 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {L=2, wide: gain holds at 0.55 V output and 1.62 V} 260 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 220 0 0 {name=M9 L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 190 0 0 {name=l33 lab=outn}
 C {lab_pin.sym} 660 250 0 0 {name=l34 lab=foldn}
 C {lab_pin.sym} 620 220 0 0 {name=l35 lab=vbnc}
 C {lab_pin.sym} 660 220 0 0 {name=l36 lab=vss}
-T {same density as ota1: equal fold-node level} 580 270 0 0 0.2 0.2 {}
+T {L=2, wide: gain holds at 0.55 V output and 1.62 V} 580 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 220 0 0 {name=M10 L=10 W=32.8125 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 190 0 0 {name=l37 lab=foldp}
 C {lab_pin.sym} 980 250 0 0 {name=l38 lab=vss}

@@ -189,3 +189,8 @@ Sampler edge kicks by mechanism
 The stress bench was rerun with every node of its four cases written out, to find the pair of terminals behind each corner's figure. At ss_hot the worst is mrelease, with 1.72 V from vdd to pass_gate at turn-on. mstart ties pass_gate to boot_bottom, which dips to -62 mV while the gate draws its charge from the bootstrap capacitor and mdischarge is already letting go. At ss_cold the worst are mnenable1 and mnenable2, whose drain (enable) is kicked 93 mV above vdd through their gate-drain capacitance as p1db rises. At ff_hot it is mpenable2, between p1db, which the bench's inverter drives past the rail, and enable. With a 1.4 V input the switch turns off only when mdischarge pulls boot_bottom down, because pass_gate reaches only vdd and mlift stays on. The gate then lags boot_top by up to 0.26 V, which puts 1.75 V between gate and boot_bottom at ss_hot with 20 ps steps. In the whole core at ss_hot the same sampler sees up to vdd + 165 mV (mlift, mdrop and mkeep at turn-off), and clockgen drives p1db to vdd + 91 mV, so the bench is not harsher than the core.
 
 Three changes were simulated and none was kept. Resizing the driver and the enable logic, with the switch required to be off within 1.5 ns of p1db rising, gave -100.4 mV at the worst corner against -103.8 mV. An RC filter on p1db (a 0.35 µm poly resistor and a MIM capacitor), with MIM capacitors on enable and discharge and a slower mdischarge, gave -50 mV, but the switch then turned off 4.8 to 5.7 ns after p1db rose, after p2d, so the DAC would meet a conducting sampler. The filter alone or the node capacitors alone made the worst figure -151 to -175 mV, and sixty random sizings with filter time constants of 50 to 300 ps and the switch off within 1.6 ns did no better than -140 mV. Nearly every rail-to-rail node of the sampler is kicked past a rail by 40 to 100 mV at some edge, so the row needs a different driver (pass_gate swinging up to boot_top, so that mlift turns off at any input) and clock edges without overshoot, rather than new sizes.
+
+ota2 gain at 1.62 V and 85 C
+----------------------------
+
+ota2_swing_gain read 44.6 dB at ff, 1.62 V and 85 C (benches/crossed.toml, ff_hot_lv). With outp at 1.24 V the PMOS cascode had 14 mV less than Vdsat, and the output resistance fell to what the NMOS side alone gives. A regular-threshold PMOS cascode raises the ceiling by its threshold but pushed the PMOS sources into triode (1.3 dB of gain there), and a longer cascode at the same density gained only 0.25 dB. The NMOS cascodes were lengthened instead, from 7.5/1 to 20/2 um, so the branch that stays saturated carries the output resistance. The gain at ±0.35 V per side is now 45.5 dB at ff_hot_lv and 47.8 dB at ss_hot, ota2's least Vds - Vdsat rose from 64 to 83 mV at ff_hot, and int2's differential margin fell from 79.6 to 75.6 degrees at ff_hot from the larger fold-node capacitance (schematic, signoff sim at each corner).
