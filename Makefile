@@ -21,7 +21,7 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := ota1 cmfb int1_cs int1_ci int1_switches sampler dacswitch testlevel int1_core
+LAYOUTS := ota1 cmfb int1_cs int1_ci int1_switches sampler dacswitch testlevel int1
 
 # magic writes the kit's device cells beside each layout, so it runs inside build/layout
 layout:
@@ -34,17 +34,17 @@ layout:
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 layout_image: layout
-	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PYTHON) layout/plot.py build/layout/int1_core.gds doc/int1_layout.png
+	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PYTHON) layout/plot.py build/layout/int1.gds doc/int1_layout.png
 
-# LVS compares the drawn wiring, so the estimated wire loads are left out
+# LVS compares the drawn wiring, so the leaves' estimated wire loads are left out
 LVS_LEAVES := ota1 cmfb sampler dacswitch testlevel
 
-lvs_netlists: netlists
+lvs_netlists: build/lvs/int1.spice
+
+build/lvs/int1.spice: netlist/int1.spice $(addprefix build/cells/,$(addsuffix .spice,$(LVS_LEAVES)))
 	@mkdir -p build/lvs
-	for cell in $(LVS_LEAVES); do grep -v -i '^cwire' build/cells/$$cell.spice >build/lvs/$$cell.spice || exit 1; done
-	{ cat layout/int1_core.spice; sed -n '/^\.subckt int1_network /,/^\.ends/p' netlist/int1.spice; \
-		cat $(addprefix build/lvs/,$(addsuffix .spice,$(LVS_LEAVES))); } | grep -v -i '^cwire' >build/lvs/int1_core.spice
-	@grep -q '^\.subckt int1_network ' build/lvs/int1_core.spice || { echo "build/lvs/int1_core.spice: no int1_network"; exit 1; }
+	cat $^ | grep -v -i '^cwire' >$@
+	@grep -q '^\.subckt int1 ' $@ || { echo "$@: no .subckt int1"; exit 1; }
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -54,7 +54,7 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-check: netlists test
+check: netlists layout lvs_netlists test
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== signoff/pending"
 	@cat signoff/pending
