@@ -116,9 +116,6 @@ C {lab_pin.sym} 340 690 0 0 {name=l70 lab=innern}
 C {lab_pin.sym} 300 660 0 0 {name=l71 lab=p1b}
 C {lab_pin.sym} 340 660 0 0 {name=l72 lab=vdd}
 T {minimum lvt gate: least charge injection} 260 710 0 0 0.2 0.2 {}
-C {capa.sym} 640 660 0 0 {name=Cwire1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 640 630 0 0 {name=l73 lab=cmfb}
-C {lab_pin.sym} 640 690 0 0 {name=l74 lab=vss}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=outp}
 C {ipin.sym} -400 -280 0 0 {name=p2 lab=outn}
 C {opin.sym} -400 -260 0 0 {name=p3 lab=cmfb}

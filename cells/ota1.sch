@@ -82,18 +82,6 @@ C {lab_pin.sym} 20 470 0 0 {name=l50 lab=vss}
 C {lab_pin.sym} -20 440 0 0 {name=l51 lab=cmfb}
 C {lab_pin.sym} 20 440 0 0 {name=l52 lab=vss}
 T {11 uA cmfb share at vbcm, L=4 keeps the cmfb node near 0.2 pF} -60 490 0 0 0.2 0.2 {}
-C {capa.sym} 320 440 0 0 {name=Cwire1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 320 410 0 0 {name=l53 lab=outp}
-C {lab_pin.sym} 320 470 0 0 {name=l54 lab=vss}
-C {capa.sym} 640 440 0 0 {name=Cwire2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 640 410 0 0 {name=l55 lab=outn}
-C {lab_pin.sym} 640 470 0 0 {name=l56 lab=vss}
-C {capa.sym} 960 440 0 0 {name=Cwire3 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 960 410 0 0 {name=l57 lab=foldp}
-C {lab_pin.sym} 960 470 0 0 {name=l58 lab=vss}
-C {capa.sym} 1280 440 0 0 {name=Cwire4 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1280 410 0 0 {name=l59 lab=foldn}
-C {lab_pin.sym} 1280 470 0 0 {name=l60 lab=vss}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 -280 0 0 {name=p2 lab=inn}
 C {opin.sym} -400 -260 0 0 {name=p3 lab=outp}

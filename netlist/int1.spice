@@ -69,16 +69,4 @@ xcin8 sumn x1p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xmro x1p reset x1n vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrop x1p resetb x1n vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmri sump reset sumn vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* estimated wiring
-cwirerp rp vss 20f
-cwirern rn vss 20f
-cwiresp sump vss 10f
-cwiresn sumn vss 10f
-cwirelp1 lp1 vss 15f
-cwireln1 ln1 vss 15f
-cwirelp2 lp2 vss 40f
-cwireln2 ln2 vss 40f
-cwirexp x1p vss 20f
-cwirexn x1n vss 20f
 .ends int1_network

@@ -3,6 +3,9 @@
 xnetwork x1p x1n x2p x2n sump sumn p1 p1b p1d p1db p2 p2b p2d p2db reset resetb vcm vcmi vdd vss int2_network
 xota sump sumn x2p x2n cmfb vbp vbpc vbnc vbcm vdd vss ota2
 xcmfb x2p x2n cmfb p1 p1b p2 p2b vcm vbcm vdd vss cmfb
+
+* estimated wiring of the cmfb node
+cwirecmfb cmfb vss 2f
 .ends int2
 
 * everything around the amplifier
