@@ -3,7 +3,9 @@
 # and the lines end on spines beside the array
 proc capacitor_array {cell pattern units left_spines right_spines dummy} {
     open_cell $cell
-    set unit [device sky130_fd_pr__cap_mim_m3_1 w 11.03 l 11.03]
+    # the top plate contact covers a fifth of the plate: Magic counts all metal4
+    # over the plate as coupling to the bottom plate, 11 fF a unit at full cover
+    set unit [device sky130_fd_pr__cap_mim_m3_1 w 11.03 l 11.03 ccov 20]
     lassign [dict get $unit extent] ux1 uy1 ux2 uy2
     lassign [lindex [dict get $unit mimcapcontact] 0] px1 py1 px2 py2
     lassign [lindex [dict get $unit via3] 0] vx1 vy1 vx2 vy2
@@ -21,7 +23,7 @@ proc capacitor_array {cell pattern units left_spines right_spines dummy} {
     foreach net [concat $left_spines $right_spines] {
         if {$net ni {rp rn sump sumn}} {lappend bottom_nets $net}
     }
-    set line_pitch 160
+    set line_pitch 300
     set top_pitch 640
     set gap [expr {max([llength $bottom_nets] * $line_pitch, 2 * $top_pitch) + 400}]
     set pitch_x [expr {$ux2 - $ux1 + 300}]
@@ -112,15 +114,16 @@ proc int1_cs {} {
     return [capacitor_array int1_cs {
         {p1 p2 n2 n1}
         {n2 n2 p2 p2}
-    } {p1 {rp lp1} p2 {rp lp2} n1 {rn ln1} n2 {rn ln2}} {vss lp1 lp2 rp} {ln1 ln2 rn} vss]
+    } {p1 {rp lp1} p2 {rp lp2} n1 {rn ln1} n2 {rn ln2}} {lp1 lp2 rp vss} {ln1 ln2 rn} vss]
 }
 
-# sumn and x1p on the left, beside the same nets of ota1
+# sumn and x1p on the left, beside the same nets of ota1, and the spines of
+# both halves at mirrored places
 proc int1_ci {} {
     return [capacitor_array int1_ci {
         {n n p p}
         {p p n n}
         {n n p p}
         {p p n n}
-    } {p {sump x1n} n {sumn x1p}} {vss x1p sumn} {x1n sump} vss]
+    } {p {sump x1n} n {sumn x1p}} {x1p sumn vss} {x1n sump} vss]
 }
