@@ -153,6 +153,21 @@ Plate trunks in the int1 stack
 
 The first stack of the whole int1 placed the samplers and DAC switches of units 2 to 4 between unit 1 and the sampling array, so the metal5 trunk of lp1 ran past six parts and extracted at 164 fF against the 15 fF estimate, and ln1 at 178 fF. Unit 1 of each side now sits next to the sampling array, which brings lp1 to 113 fF and ln1 to 71 fF. lp2 and ln2 still read 275 and 254 fF against 40 fF, because each trunk runs from its farthest part to the arrays.
 
+Integrator floorplan
+--------------------
+
+The first top cell of int1 kept the single stack of 243 x 1858 um, whose p and n halves were not mirrored. int1 is now drawn in three columns about one vertical axis. The capacitor arrays, the right-plate and reset switches, ota1, the CMFB and the test-level decode are placed on the axis, and the samplers and DAC switches of each half form a column of their own, the n column being the mirror image of the p column. Every net runs on metal5 trunks in the channels on either side of each column, and a net with trunks in several channels is joined by a metal4 bar below the columns. The cell is 503 x 683 um. This arrangement alone left x1p, x1n, sumn and sump at 331, 313, 214 and 208 fF extracted, because most of their capacitance lies inside the integrating array and the leaf cells.
+
+MIM contact coverage
+--------------------
+
+Magic extracted 11.4 fF between the plates of every 250 fF MIM unit in addition to the device, because it counts the metal4 that covers the whole top plate as coupling to the metal3 plate below. The integrating array alone put 97 fF between sumn and x1p this way. The units of both arrays are now generated with a top plate contact over a fifth of the plate (ccov 20), which leaves 3.6 fF a unit, and the spines of the two halves sit at mirrored places. x1p, x1n, sumn and sump fell to 254, 249, 145 and 139 fF, and the halves now differ by less than 5 % on every plate and summing node. The charge-transfer gain reads 0.4974 at tt (0.4992 on the schematic, 0.5005 before the change). Of the 254 fF on x1p, 87 fF are inside the integrating array (bottom plates and the dummy ring), 34 fF inside ota1, 40 fF inside the CMFB and 10 fF inside the switches. The rest is mostly the 412 um trunk from the reset switch above the array to the CMFB below ota1. Reaching 100 fF on x1p and 60 fF on sump would need the array, ota1 and the CMFB redrawn.
+
+Tied inputs of the DAC switches
+-------------------------------
+
+The first mirrored floorplan failed LVS with nine gate nets of the DAC switches unconnected. The assembly wired each net of a part once, but the switches of units 2 to 4 have their tp and tn inputs tied to vss, so only one of their three vss terminals was reached. Every terminal of a part is now wired on its own.
+
 Loop benches at the transient fallback
 --------------------------------------
 
