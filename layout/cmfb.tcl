@@ -5,36 +5,45 @@ proc cmfb {} {
     set pswitch [device sky130_fd_pr__pfet_01v8_lvt l 0.35 {*}$small]
     set capacitor [device sky130_fd_pr__cap_mim_m3_1 w 6.9 l 6.9]
 
-    # transmission gates: nfet, pfet, the two nets they join, nfet gate
+    # the sense capacitors and the gates on outp, outn and cmfb come first, next
+    # to ota1 above, so that the output tracks stay short
+    set sense {xc1 cmfb outp xc2 cmfb outn}
     set gates {
-        xm1 xm2 outerp vcm p2
-        xm3 xm4 innerp vbcm p2
         xm5 xm6 outerp outp p1
-        xm7 xm8 innerp cmfb p1
-        xm9 xm10 outern vcm p2
-        xm11 xm12 innern vbcm p2
         xm13 xm14 outern outn p1
+        xm7 xm8 innerp cmfb p1
         xm15 xm16 innern cmfb p1
+        xm1 xm2 outerp vcm p2
+        xm9 xm10 outern vcm p2
+        xm3 xm4 innerp vbcm p2
+        xm11 xm12 innern vbcm p2
     }
+    set refresh {xc3 innerp outerp xc4 innern outern}
     set half [expr {max([half_width $capacitor], 200 + 2 * max([half_width $nswitch], [half_width $pswitch]))}]
-    set left {outerp innerp outern innern vcm vbcm outp outn cmfb p1 p2 vss}
-    set right {outerp innerp outern innern vcm vbcm outp outn cmfb p1b p2b vdd}
+    set left {outp outn cmfb outerp innerp outern innern vcm vbcm p1 p2 vss}
+    set right {outp outn cmfb outerp innerp outern innern vcm vbcm p1b p2b vdd}
     channel_setup [expr {-$half - 400}] [expr {$half + 400}] 320 $left $right
 
     set y 0
+    set gaps {}
+    foreach {name top bottom} $sense {
+        lassign [place_row $y [list $capacitor] [list $name]] placed y
+        wire_capacitor [lindex $placed 0] $capacitor $top $bottom
+        lappend gaps [expr {$y + 280}] [expr {$y + 40}]
+    }
     foreach {nname pname a b phase} $gates {
         lassign [place_pair $y $nswitch $pswitch [list $nname $pname]] placed y
         lassign $placed n p
         wire_small $n left $a $b $phase vss
         wire_small $p right $a $b ${phase}b vdd
+        lappend gaps [expr {$y + 280}] [expr {$y + 40}]
     }
-
-    foreach {name top bottom} {xc1 cmfb outp xc2 cmfb outn xc3 innerp outerp xc4 innern outern} {
+    foreach {name top bottom} $refresh {
         lassign [place_row $y [list $capacitor] [list $name]] placed y
         wire_capacitor [lindex $placed 0] $capacitor $top $bottom
     }
 
-    finish_channels [expr {$y - 200}] 300 {outp outn cmfb p1 p1b p2 p2b vcm vbcm vdd vss}
+    finish_channels [expr {$y - 200}] 300 {outp outn cmfb p1 p1b p2 p2b vcm vbcm vdd vss} [bus_heights $gaps]
     select top cell
     return cmfb
 }
