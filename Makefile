@@ -21,7 +21,7 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := ota1 cmfb int1_cs int1_ci int1_switches sampler dacswitch testlevel int1
+LAYOUTS := ota1 cmfb int1_cs int1_ci int1_switches int1_reset sampler dacswitch testlevel int1
 
 # magic writes the kit's device cells beside each layout, so it runs inside build/layout
 layout:

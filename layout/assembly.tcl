@@ -71,6 +71,7 @@ proc int1 {} {
         xint1_switches int1_switches {} \
         xint1_ci int1_ci {} \
         xota1 ota1 {inp sump inn sumn outp x1p outn x1n} \
+        xint1_reset int1_reset {} \
         xcmfb cmfb {outp x1p outn x1n} \
         xtest testlevel {}]
     dict set columns left [list \
