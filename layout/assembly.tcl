@@ -130,8 +130,9 @@ proc int1 {} {
         }
     }
 
-    # a part reaches each net in one channel: the only one it can, one that
-    # the net already has, or the inner channel of its own half
+    # a part reaches each net in one channel: the only one it can, the inner
+    # channel of its own half, one that the net already has, or the inner
+    # channel with fewer trunks, so that both halves cross as many
     set channels [dict create il {} ir {} ol {} or {}]
     set reached [dict create]
     foreach pass {one both} {
@@ -159,7 +160,11 @@ proc int1 {} {
                         set channel [lindex $used 0]
                     } elseif {"ir" in $options && "il" ni $options} {
                         set channel ir
-                    } elseif {"il" in $options} {
+                    } elseif {"il" in $options && "ir" ni $options} {
+                        set channel il
+                    } elseif {[llength [dict get $channels ir]] < [llength [dict get $channels il]]} {
+                        set channel ir
+                    } else {
                         set channel il
                     }
                 }

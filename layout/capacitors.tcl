@@ -19,9 +19,13 @@ proc capacitor_array {cell pattern units left_spines right_spines dummy} {
     lappend grid [lrepeat $columns D]
     dict set units D [list $dummy $dummy]
 
+    # bottom plate lines of the two halves alternate, so that mirrored nets
+    # lie next to each other in every gap
     set bottom_nets {}
-    foreach net [concat $left_spines $right_spines] {
-        if {$net ni {rp rn sump sumn}} {lappend bottom_nets $net}
+    foreach left $left_spines right [concat $right_spines [lrepeat [llength $left_spines] {}]] {
+        foreach net [list $left $right] {
+            if {$net ni {"" rp rn sump sumn}} {lappend bottom_nets $net}
+        }
     }
     set line_pitch 300
     set top_pitch 640
