@@ -3,9 +3,9 @@
 # and the lines end on spines beside the array
 proc capacitor_array {cell pattern units left_spines right_spines dummy} {
     open_cell $cell
-    # the top plate contact covers a fifth of the plate: Magic counts all metal4
+    # the top plate contact covers a tenth of the plate: Magic counts all metal4
     # over the plate as coupling to the bottom plate, 11 fF a unit at full cover
-    set unit [device sky130_fd_pr__cap_mim_m3_1 w 11.03 l 11.03 ccov 20]
+    set unit [device sky130_fd_pr__cap_mim_m3_1 w 11.03 l 11.03 ccov 10]
     lassign [dict get $unit extent] ux1 uy1 ux2 uy2
     lassign [lindex [dict get $unit mimcapcontact] 0] px1 py1 px2 py2
     lassign [lindex [dict get $unit via3] 0] vx1 vy1 vx2 vy2
