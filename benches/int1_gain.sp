@@ -40,12 +40,12 @@ let x1 = v(x1p) - v(x1n)
 let end0 = 100e-9 + 12*195.3125e-9 + 195.3125e-9/2 - 2e-9
 let end2 = end0 + 2*195.3125e-9
 let end4 = end0 + 4*195.3125e-9
-meas tran x1_start find x1 at=$&end0
-meas tran x1_rise find x1 at=$&end2
-meas tran x1_fall find x1 at=$&end4
+meas tran x1_start_v find x1 at=$&end0
+meas tran x1_rise_v find x1 at=$&end2
+meas tran x1_fall_v find x1 at=$&end4
 
 * two cycles of +0.4 V and two of -0.4 V, so a fixed step per cycle cancels
-let charge_gain = (2*x1_rise - x1_start - x1_fall)/1.6
+let charge_gain = (2*x1_rise_v - x1_start_v - x1_fall_v)/1.6
 print charge_gain
 .endc
 .end

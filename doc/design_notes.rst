@@ -156,12 +156,17 @@ The first stack of the whole int1 placed the samplers and DAC switches of units 
 Integrator floorplan
 --------------------
 
-The first top cell of int1 kept the single stack of 243 x 1858 um, whose p and n halves were not mirrored. int1 is now drawn in three columns about one vertical axis. The capacitor arrays, the right-plate and reset switches, ota1, the CMFB and the test-level decode are placed on the axis, and the samplers and DAC switches of each half form a column of their own, the n column being the mirror image of the p column. Every net runs on metal5 trunks in the channels on either side of each column, and a net with trunks in several channels is joined by a metal4 bar below the columns. The cell is 503 x 683 um. This arrangement alone left x1p, x1n, sumn and sump at 331, 313, 214 and 208 fF extracted, because most of their capacitance lies inside the integrating array and the leaf cells.
+The first top cell of int1 kept the single stack of 243 x 1858 um, whose p and n halves were not mirrored. int1 is now drawn in three columns about one vertical axis. The capacitor arrays, the right-plate switches, ota1, the output reset, the CMFB and the test-level decode are placed on the axis, and the samplers and DAC switches of each half form a column of their own, the n column being the mirror image of the p column. Every net runs on metal5 trunks in the channels on either side of each column, and a net with trunks in several channels is joined by a metal4 bar below the columns. Nets that the centre column can reach from either side are shared out between the two inner channels, so that the jogs of both side columns cross the same number of trunks. This arrangement alone left x1p, x1n, sumn and sump at 331, 313, 214 and 208 fF extracted, because most of their capacitance lies inside the integrating array and the leaf cells.
 
 MIM contact coverage
 --------------------
 
-Magic extracted 11.4 fF between the plates of every 250 fF MIM unit in addition to the device, because it counts the metal4 that covers the whole top plate as coupling to the metal3 plate below. The integrating array alone put 97 fF between sumn and x1p this way. The units of both arrays are now generated with a top plate contact over a fifth of the plate (ccov 20), which leaves 3.6 fF a unit, and the spines of the two halves sit at mirrored places. x1p, x1n, sumn and sump fell to 254, 249, 145 and 139 fF, and the halves now differ by less than 5 % on every plate and summing node. The charge-transfer gain reads 0.4974 at tt (0.4992 on the schematic, 0.5005 before the change). Of the 254 fF on x1p, 87 fF are inside the integrating array (bottom plates and the dummy ring), 34 fF inside ota1, 40 fF inside the CMFB and 10 fF inside the switches. The rest is mostly the 412 um trunk from the reset switch above the array to the CMFB below ota1. Reaching 100 fF on x1p and 60 fF on sump would need the array, ota1 and the CMFB redrawn.
+Magic extracted 11.4 fF between the plates of every 250 fF MIM unit in addition to the device, because it counts the metal4 that covers the whole top plate as coupling to the metal3 plate below. The integrating array alone put 97 fF between sumn and x1p this way. The units of both arrays are now generated with a top plate contact over a tenth of the plate (ccov 10), which leaves 2.6 fF a unit, and the spines and plate lines of the two halves sit at mirrored places. A contact over a fifth of the plate took x1p from 331 to 254 fF and sump from 208 to 139 fF, and a tenth took 8 fF more off each.
+
+Output tracks of the CMFB
+-------------------------
+
+The CMFB carried 40 fF on each output inside its own cell, because its sense capacitors sat at the bottom, its output gates in the middle, and both tracks of every net ran down to buses below the last row. The sense capacitors and the gates on outp, outn and cmfb are now its top rows, next to ota1, and each net's two tracks are joined in the row gap nearest its devices, which leaves 12 fF. The output reset devices moved from the right-plate switches above the arrays to a cell of their own beside the CMFB, so the x1p and x1n trunks no longer run past the integrating array. The drawn int1 is 483 x 683 um with 187, 190, 132 and 126 fF on x1p, x1n, sumn and sump. Of the 187 fF on x1p, 77 fF lie inside the integrating array (bottom plates and the dummy ring), 34 fF inside ota1, 12 fF inside the CMFB and 6 fF inside the reset cell. Reaching 100 fF on x1p and 60 fF on sump would need the array and ota1 redrawn, with the input pair at the edge of ota1 nearest the array.
 
 Tied inputs of the DAC switches
 -------------------------------
