@@ -173,6 +173,11 @@ Tied inputs of the DAC switches
 
 The first mirrored floorplan failed LVS with nine gate nets of the DAC switches unconnected. The assembly wired each net of a part once, but the switches of units 2 to 4 have their tp and tn inputs tied to vss, so only one of their three vss terminals was reached. Every terminal of a part is now wired on its own.
 
+Inner probes of the extracted int1
+----------------------------------
+
+Once int1 was simulated from its extraction, convert at tt stopped with no such vector xdut.xint1.xnetwork.xdp1.refp_gate. The extracted int1 is one flat subcircuit whose inner nets carry the schematic's path with underscores (xnetwork_xdp1_refp_gate), and signoff rewrites a probe only where the deck itself places the extracted cell, not where it sits inside navsig. The inner nets of units 2 to 4 have no schematic name at all, because each of those samplers and DAC switches is drawn three times. A copy of convert outside the repository that probes xdut.xint1.xnetwork_xdp1_refp_gate and its two neighbours, and writes them under their short names for the code reader, read 64 and -64 at tt with no comparator fault and no cycle whose DAC level differed from the pins. convert, testmode and sine still probe the hierarchical names, and startup probes the bootstrap nodes of xsp2 and xsn2, so these benches give no value on the extracted int1 until their probes change. The extraction also doubles the cost of a run: int1_settle at tt took 121 s of CPU against 66 s on the schematic, and the convert copy 24.6 minutes while other runs shared the machine. The drawn copies of units 2 to 4 are part of this, since the schematic simulates each of them once with m = 3.
+
 Loop benches at the transient fallback
 --------------------------------------
 
