@@ -156,7 +156,7 @@ The first stack of the whole int1 placed the samplers and DAC switches of units 
 Integrator floorplan
 --------------------
 
-The first top cell of int1 kept the single stack of 243 x 1858 um, whose p and n halves were not mirrored. int1 is now drawn in three columns about one vertical axis. The capacitor arrays, the right-plate switches, ota1, the output reset, the CMFB and the test-level decode are placed on the axis, and the samplers and DAC switches of each half form a column of their own, the n column being the mirror image of the p column. Every net runs on metal5 trunks in the channels on either side of each column, and a net with trunks in several channels is joined by a metal4 bar below the columns. Nets that the centre column can reach from either side are shared out between the two inner channels, so that the jogs of both side columns cross the same number of trunks. This arrangement alone left x1p, x1n, sumn and sump at 331, 313, 214 and 208 fF extracted, because most of their capacitance lies inside the integrating array and the leaf cells.
+The first top cell of int1 kept the single stack of 247 x 1859 um, whose p and n halves were not mirrored. int1 is now drawn in three columns about one vertical axis. The capacitor arrays, the right-plate switches, ota1, the output reset, the CMFB and the test-level decode are placed on the axis, and the samplers and DAC switches of each half form a column of their own, the n column being the mirror image of the p column. Every net runs on metal5 trunks in the channels on either side of each column, and a net with trunks in several channels is joined by a metal4 bar below the columns. Nets that the centre column can reach from either side are shared out between the two inner channels, so that the jogs of both side columns cross the same number of trunks. This arrangement alone left x1p, x1n, sumn and sump at 331, 313, 214 and 208 fF extracted, because most of their capacitance lies inside the integrating array and the leaf cells.
 
 MIM contact coverage
 --------------------
@@ -176,7 +176,7 @@ The first mirrored floorplan failed LVS with nine gate nets of the DAC switches 
 Inner probes of the extracted int1
 ----------------------------------
 
-Once int1 was simulated from its extraction, convert at tt stopped with no such vector xdut.xint1.xnetwork.xdp1.refp_gate. The extracted int1 is one flat subcircuit whose inner nets carry the schematic's path with underscores (xnetwork_xdp1_refp_gate), and signoff rewrites a probe only where the deck itself places the extracted cell, not where it sits inside navsig. The inner nets of units 2 to 4 have no schematic name at all, because each of those samplers and DAC switches is drawn three times. A copy of convert outside the repository that probes xdut.xint1.xnetwork_xdp1_refp_gate and its two neighbours, and writes them under their short names for the code reader, read 64 and -64 at tt with no comparator fault and no cycle whose DAC level differed from the pins. convert, testmode and sine still probe the hierarchical names, and startup probes the bootstrap nodes of xsp2 and xsn2, so these benches give no value on the extracted int1 until their probes change. The extraction also doubles the cost of a run: int1_settle at tt took 121 s of CPU against 66 s on the schematic, and the convert copy 24.6 minutes while other runs shared the machine. The drawn copies of units 2 to 4 are part of this, since the schematic simulates each of them once with m = 3.
+Once int1 was simulated from its extraction, convert at tt stopped with no such vector xdut.xint1.xnetwork.xdp1.refp_gate. The extracted int1 is one flat subcircuit whose inner nets carry the schematic's path with underscores (xnetwork_xdp1_refp_gate), and signoff rewrites a probe only where the deck itself places the extracted cell, not where it sits inside navsig. The inner nets of units 2 to 4 have no schematic name at all, because each of those samplers and DAC switches is drawn three times. A copy of convert outside the repository that probes xdut.xint1.xnetwork_xdp1_refp_gate and its two neighbours, and writes them under their short names for the code reader, read 64 and -64 at tt with no comparator fault and no cycle whose DAC level differed from the pins. convert, testmode and sine still probe the hierarchical names, and startup probes the bootstrap nodes of xsp2 and xsn2, so these benches give no value on the extracted int1 until their probes change. The extraction also doubles the cost of a run. It holds 451 transistors and 1862 wiring capacitors, where the schematic simulates 216 transistor instances, because the schematic takes the copies of units 2 to 4 once with m = 3 and each multi-finger device once. int1_settle at tt took 121 s of CPU against 66 s on the schematic, and the convert copy 24.6 minutes while other runs shared the machine.
 
 Loop benches at the transient fallback
 --------------------------------------
