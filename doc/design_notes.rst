@@ -153,6 +153,31 @@ Plate trunks in the int1 stack
 
 The first stack of the whole int1 placed the samplers and DAC switches of units 2 to 4 between unit 1 and the sampling array, so the metal5 trunk of lp1 ran past six parts and extracted at 164 fF against the 15 fF estimate, and ln1 at 178 fF. Unit 1 of each side now sits next to the sampling array, which brings lp1 to 113 fF and ln1 to 71 fF. lp2 and ln2 still read 275 and 254 fF against 40 fF, because each trunk runs from its farthest part to the arrays.
 
+Integrator floorplan
+--------------------
+
+The first top cell of int1 kept the single stack of 247 x 1859 um, whose p and n halves were not mirrored. int1 is now drawn in three columns about one vertical axis. The capacitor arrays, the right-plate switches, ota1, the output reset, the CMFB and the test-level decode are placed on the axis, and the samplers and DAC switches of each half form a column of their own, the n column being the mirror image of the p column. Every net runs on metal5 trunks in the channels on either side of each column, and a net with trunks in several channels is joined by a metal4 bar below the columns. Nets that the centre column can reach from either side are shared out between the two inner channels, so that the jogs of both side columns cross the same number of trunks. This arrangement alone left x1p, x1n, sumn and sump at 331, 313, 214 and 208 fF extracted, because most of their capacitance lies inside the integrating array and the leaf cells.
+
+MIM contact coverage
+--------------------
+
+Magic extracted 11.4 fF between the plates of every 250 fF MIM unit in addition to the device, because it counts the metal4 that covers the whole top plate as coupling to the metal3 plate below. The integrating array alone put 97 fF between sumn and x1p this way. The units of both arrays are now generated with a top plate contact over a tenth of the plate (ccov 10), which leaves 2.6 fF a unit, and the spines and plate lines of the two halves sit at mirrored places. A contact over a fifth of the plate took x1p from 331 to 254 fF and sump from 208 to 139 fF, and a tenth took 8 fF more off each.
+
+Output tracks of the CMFB
+-------------------------
+
+The CMFB carried 40 fF on each output inside its own cell, because its sense capacitors sat at the bottom, its output gates in the middle, and both tracks of every net ran down to buses below the last row. The sense capacitors and the gates on outp, outn and cmfb are now its top rows, next to ota1, and each net's two tracks are joined in the row gap nearest its devices, which leaves 12 fF. The output reset devices moved from the right-plate switches above the arrays to a cell of their own beside the CMFB, so the x1p and x1n trunks no longer run past the integrating array. The drawn int1 is 483 x 683 um with 187, 190, 132 and 126 fF on x1p, x1n, sumn and sump. Of the 187 fF on x1p, 77 fF lie inside the integrating array (bottom plates and the dummy ring), 34 fF inside ota1, 12 fF inside the CMFB and 6 fF inside the reset cell. Reaching 100 fF on x1p and 60 fF on sump would need the array and ota1 redrawn, with the input pair at the edge of ota1 nearest the array.
+
+Tied inputs of the DAC switches
+-------------------------------
+
+The first mirrored floorplan failed LVS with nine gate nets of the DAC switches unconnected. The assembly wired each net of a part once, but the switches of units 2 to 4 have their tp and tn inputs tied to vss, so only one of their three vss terminals was reached. Every terminal of a part is now wired on its own.
+
+Inner probes of the extracted int1
+----------------------------------
+
+Once int1 was simulated from its extraction, convert at tt stopped with no such vector xdut.xint1.xnetwork.xdp1.refp_gate. The extracted int1 is one flat subcircuit whose inner nets carry the schematic's path with underscores (xnetwork_xdp1_refp_gate), and signoff rewrites a probe only where the deck itself places the extracted cell, not where it sits inside navsig. The inner nets of units 2 to 4 have no schematic name at all, because each of those samplers and DAC switches is drawn three times. A copy of convert outside the repository that probes xdut.xint1.xnetwork_xdp1_refp_gate and its two neighbours, and writes them under their short names for the code reader, read 64 and -64 at tt with no comparator fault and no cycle whose DAC level differed from the pins. convert, testmode and sine still probe the hierarchical names, and startup probes the bootstrap nodes of xsp2 and xsn2, so these benches give no value on the extracted int1 until their probes change. The extraction also doubles the cost of a run. It holds 451 transistors and 1862 wiring capacitors, where the schematic simulates 216 transistor instances, because the schematic takes the copies of units 2 to 4 once with m = 3 and each multi-finger device once. int1_settle at tt took 121 s of CPU against 66 s on the schematic, and the convert copy 24.6 minutes while other runs shared the machine.
+
 Loop benches at the transient fallback
 --------------------------------------
 
