@@ -1,6 +1,13 @@
 navsig first integrator loop gain by double injection at the ota1 gates, switches held in each phase, next stage as load
 .include ../netlist/int2.spice
 .include ../netlist/quantizer.spice
+
+* next-stage cells for a configuration that lists int1 alone; where signoff supplies them, its copies come first
+.include ../build/cells/bias.spice
+.include ../build/cells/ota2.spice
+.include ../build/cells/cmfb.spice
+.include ../build/cells/summer.spice
+.include ../build/cells/strongarm.spice
 .option klu
 
 * supply and references, each through its source resistance and decoupling
