@@ -21,7 +21,7 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := ota1 cmfb int1_cs int1_ci int1_switches int1_reset sampler dacswitch testlevel int1
+LAYOUTS := ota1 cmfb int1_cs int1_ci int1_switches int1_reset sampler dacswitch sampler3 dacswitch3 testlevel int1
 
 # magic writes the kit's device cells beside each layout, so it runs inside build/layout
 layout:
@@ -41,10 +41,27 @@ LVS_LEAVES := ota1 cmfb sampler dacswitch testlevel
 
 lvs_netlists: build/lvs/int1.spice
 
+# ngspice applies m on a subcircuit call to every device inside and keeps one
+# set of inner nets, which is how units 2 to 4 are drawn, but the LVS reader
+# expands the call into separate copies. The m = 3 calls therefore take copies
+# of their leaves with m = 3 on every device.
+SCALED_LEAVES := sampler dacswitch
+
 build/lvs/int1.spice: netlist/int1.spice $(addprefix build/cells/,$(addsuffix .spice,$(LVS_LEAVES)))
 	@mkdir -p build/lvs
-	cat $^ | grep -v -i '^cwire' >$@
-	@grep -q '^\.subckt int1 ' $@ || { echo "$@: no .subckt int1"; exit 1; }
+	cat $^ | grep -v -i '^cwire' >$@.tmp
+	for cell in $(SCALED_LEAVES); do \
+		sed -n "/^\.subckt $$cell /,/^\.ends/p" build/cells/$$cell.spice | grep -v -i '^cwire' \
+			| sed -e "s/^\.subckt $$cell /.subckt $${cell}3 /" -e 's/ m=1$$/ m=3/' >>$@.tmp; \
+		test $$(grep -c "^\.subckt $${cell}3 " $@.tmp) = 1 || { echo "$@: no copy of $$cell"; exit 1; }; \
+		test $$(sed -n "/^\.subckt $${cell}3 /,/^\.ends/p" $@.tmp | grep -c '^[xX]') = \
+			$$(sed -n "/^\.subckt $${cell}3 /,/^\.ends/p" $@.tmp | grep -c ' m=3$$') \
+			|| { echo "$@: a device of $$cell has no m=1"; exit 1; }; \
+	done
+	sed -E -i 's/ (sampler|dacswitch) m=3$$/ \13/' $@.tmp
+	@! grep -E -q ' (sampler|dacswitch) m=[0-9]+$$' $@.tmp || { echo "$@: an m = 3 call is left"; exit 1; }
+	@grep -q '^\.subckt int1 ' $@.tmp || { echo "$@: no .subckt int1"; exit 1; }
+	mv $@.tmp $@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

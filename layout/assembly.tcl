@@ -77,21 +77,13 @@ proc int1 {} {
     dict set columns left [list \
         xsp1 sampler {in inp out lp1} \
         xdp1 dacswitch $dac_p \
-        xsp2a sampler {in inp out lp2} \
-        xdp2a dacswitch $dac_p2 \
-        xsp2b sampler {in inp out lp2} \
-        xdp2b dacswitch $dac_p2 \
-        xsp2c sampler {in inp out lp2} \
-        xdp2c dacswitch $dac_p2]
+        xsp2 sampler3 {in inp out lp2} \
+        xdp2 dacswitch3 $dac_p2]
     dict set columns right [list \
         xsn1 sampler {in inn out ln1} \
         xdn1 dacswitch $dac_n \
-        xsn2a sampler {in inn out ln2} \
-        xdn2a dacswitch $dac_n2 \
-        xsn2b sampler {in inn out ln2} \
-        xdn2b dacswitch $dac_n2 \
-        xsn2c sampler {in inn out ln2} \
-        xdn2c dacswitch $dac_n2]
+        xsn2 sampler3 {in inn out ln2} \
+        xdn2 dacswitch3 $dac_n2]
     set ports {inp inn x1p x1n plus plusb belowb minus p1 p1b p1d p1db p2 p2b p2d p2db reset resetb test tpos tneg
         vrefp vrefn vcm vcmi vbp vbpc vbnc vbcm vdd vss}
     set nets [concat $ports {lp1 lp2 ln1 ln2 rp rn sump sumn cmfb p1t p1tp p1tn p1tz}]

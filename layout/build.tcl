@@ -24,7 +24,7 @@ proc build {cell} {
     }
 }
 
-set cells {ota1 cmfb int1_cs int1_ci int1_switches int1_reset sampler dacswitch testlevel int1}
+set cells {ota1 cmfb int1_cs int1_ci int1_switches int1_reset sampler dacswitch sampler3 dacswitch3 testlevel int1}
 if {[info exists ::env(CELLS)]} {
     set cells $::env(CELLS)
 }

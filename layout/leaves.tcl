@@ -14,6 +14,33 @@ proc leaf_info {spec} {
     return [device [dict get $kit_names $type] w $w l $l nf 1 topc 0 viagl 100 viagr 100]
 }
 
+# rows with every width multiplied, and every capacitor's area
+proc scaled {times rows} {
+    if {$times == 1} {
+        return $rows
+    }
+    set result {}
+    foreach row $rows {
+        if {$row in {deep_well end_well}} {
+            lappend result $row
+            continue
+        }
+        set specs {}
+        foreach spec $row {
+            lassign $spec name type w l
+            if {$type eq "mim"} {
+                set side [format %.2f [expr {$w * sqrt($times)}]]
+                set spec [lreplace $spec 2 3 $side $side]
+            } else {
+                set spec [lreplace $spec 2 2 [format %.2f [expr {$w * $times}]]]
+            }
+            lappend specs $spec
+        }
+        lappend result $specs
+    }
+    return $result
+}
+
 proc leaf_nets {spec} {
     if {$spec eq ""} {
         return {}
@@ -196,8 +223,8 @@ proc testlevel {} {
     } {p1d test tpos tneg p1t p1tp p1tn p1tz vdd vss}]
 }
 
-proc dacswitch {} {
-    return [leaf dacswitch {
+proc dacswitch {{cell dacswitch} {times 1}} {
+    return [leaf $cell [scaled $times {
         {{xmrefn n 0.6 0.15 plate vrefn refn_gate vss} {xmrefp p 2 0.15 plate vrefp refp_gate vdd}}
         {{xmcmn nl 1 0.15 plate vcm cm_gate vss} {xmcmp pl 4 0.35 plate vcm cm_gate_b vdd}}
         {{xmfoot n 1 0.15 foot vss p2d vss} {xmpup p 0.84 0.15 refp_pull vdd up vdd}}
@@ -211,13 +238,13 @@ proc dacswitch {} {
         {{xmtz n 1 0.15 cm_gate_b vss tz vss} {xmptz p 1.26 0.15 cm_gate_b cm_pull tz vdd}}
         {{xmncm n 0.42 0.15 cm_gate vss cm_gate_b vss} {xmpcm p 0.84 0.15 cm_gate vdd cm_gate_b vdd}}
         {{xmpza p 1.26 0.15 cm_pull vdd za vdd} {xmpzb p 1.26 0.15 cm_pull vdd zb vdd}}
-    } {plate up dn za zb p2d tp tn tz vrefp vrefn vcm vdd vss} {za}]
+    }] {plate up dn za zb p2d tp tn tz vrefp vrefn vcm vdd vss} {za}]
 }
 
 # the switch and its gate drivers sit in a p-well isolated by a deep n-well
 # and tied to the bootstrap capacitor's bottom plate
-proc sampler {} {
-    return [leaf sampler {
+proc sampler {{cell sampler} {times 1}} {
+    return [leaf $cell [scaled $times {
         {{xcboot mim 6.92 6.92 boot_top boot_bottom}}
         {{xmcharge p 0.5 0.15 boot_top vdd gate boot_top} {xmlift p 0.5 0.15 gate boot_top pass_gate boot_top}}
         {{xmrelease p 2 0.15 pass_gate vdd enable vdd} {xmpdischarge p 0.42 0.15 discharge vdd enable vdd}}
@@ -229,5 +256,14 @@ proc sampler {} {
         end_well
         {{xmnenable1 n 0.42 0.15 enable vss test vss} {xmnenable2 n 0.42 0.15 enable vss p1db vss}}
         {{xmndischarge n 0.42 0.15 discharge vss enable vss} {xmdischarge n 8 0.5 boot_bottom vss discharge vss}}
-    } {in out p1d p1db test vdd vss} {out}]
+    }] {in out p1d p1db test vdd vss} {out}]
+}
+
+# units 2 to 4 of each side as one part, every device three times as wide
+proc sampler3 {} {
+    return [sampler sampler3 3]
+}
+
+proc dacswitch3 {} {
+    return [dacswitch dacswitch3 3]
 }
