@@ -178,6 +178,11 @@ Inner probes of the extracted int1
 
 Once int1 was simulated from its extraction, convert at tt stopped with no such vector xdut.xint1.xnetwork.xdp1.refp_gate. The extracted int1 is one flat subcircuit whose inner nets carry the schematic's path with underscores (xnetwork_xdp1_refp_gate), and signoff rewrites a probe only where the deck itself places the extracted cell, not where it sits inside navsig. The inner nets of units 2 to 4 have no schematic name at all, because each of those samplers and DAC switches is drawn three times. A copy of convert outside the repository that probes xdut.xint1.xnetwork_xdp1_refp_gate and its two neighbours, and writes them under their short names for the code reader, read 64 and -64 at tt with no comparator fault and no cycle whose DAC level differed from the pins. convert, testmode and sine still probe the hierarchical names, and startup probes the bootstrap nodes of xsp2 and xsn2, so these benches give no value on the extracted int1 until their probes change. The extraction also doubles the cost of a run. It holds 451 transistors and 1862 wiring capacitors, where the schematic simulates 216 transistor instances, because the schematic takes the copies of units 2 to 4 once with m = 3 and each multi-finger device once. int1_settle at tt took 121 s of CPU against 66 s on the schematic, and the convert copy 24.6 minutes while other runs shared the machine.
 
+Units 2 to 4 drawn as one part
+------------------------------
+
+Units 2 to 4 of each side were drawn as three samplers and three DAC switches, which the extraction wrote as 451 transistors where the schematic simulates 216 instances. Each side now has one sampler3 and one dacswitch3, in which every device is one finger three times as wide as the unit's (the bootstrap capacitor one MIM of 11.99 x 11.99 µm). The first LVS run of this layout failed with 14 MIM capacitors against 18, 95 against 171 nfet_01v8, 84 against 160 pfet_01v8 and 126 nets against 194, because the LVS reader expands a subcircuit call with m = 3 into three copies with inner nets of their own. ngspice instead applies the multiplier to every device of one copy, which is what the startup probes of xsp2 and xsn2 rely on. The LVS netlist now calls copies of the two leaves with m = 3 on every device, and navsig_int1 passes with 248 devices matched and the planted via fault caught at 0.534. The extraction holds 287 transistors and 6849 fF of wiring against 9315 fF, lp2 and ln2 carry 133 and 128 fF against 278 and 269 fF, int1_gain at tt took 65 s of CPU against 96 s on a shared machine, and the drawn int1 is 483 x 643 µm. The inner nets of units 2 to 4 now carry schematic names (xnetwork_xsp2_boot_top).
+
 Loop benches at the transient fallback
 --------------------------------------
 
