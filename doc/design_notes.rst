@@ -181,7 +181,7 @@ Once int1 was simulated from its extraction, convert at tt stopped with no such 
 Units 2 to 4 drawn as one part
 ------------------------------
 
-Units 2 to 4 of each side were drawn as three samplers and three DAC switches, which the extraction wrote as 451 transistors where the schematic simulates 216 instances. Each side now has one sampler3 and one dacswitch3, in which every device is one finger three times as wide as the unit's (the bootstrap capacitor one MIM of 11.99 x 11.99 µm). The first LVS run of this layout failed with 14 MIM capacitors against 18, 95 against 171 nfet_01v8, 84 against 160 pfet_01v8 and 126 nets against 194, because the LVS reader expands a subcircuit call with m = 3 into three copies with inner nets of their own. ngspice instead applies the multiplier to every device of one copy, which is what the startup probes of xsp2 and xsn2 rely on. The LVS netlist now calls copies of the two leaves with m = 3 on every device, and navsig_int1 passes with 248 devices matched and the planted via fault caught at 0.534. The extraction holds 287 transistors and 6849 fF of wiring against 9315 fF, lp2 and ln2 carry 133 and 128 fF against 278 and 269 fF, int1_gain at tt took 65 s of CPU against 96 s on a shared machine, and the drawn int1 is 483 x 643 µm. The inner nets of units 2 to 4 now carry schematic names (xnetwork_xsp2_boot_top).
+Units 2 to 4 of each side were drawn as three samplers and three DAC switches, which the extraction wrote as 451 transistors where the schematic simulates 216 instances. Each side now has one sampler3 and one dacswitch3, in which every device is one finger three times as wide as the unit's (the bootstrap capacitor one MIM of 11.99 x 11.99 µm). The first LVS run of this layout failed with 14 MIM capacitors against 18, 95 against 171 nfet_01v8, 84 against 160 pfet_01v8 and 126 nets against 194, because the LVS reader expands a subcircuit call with m = 3 into three copies with inner nets of their own. ngspice instead applies the multiplier to every device of one copy, which is what the startup probes of xsp2 and xsn2 rely on. The LVS netlist now calls copies of the two leaves with m = 3 on every device, and navsig_int1 passes with 248 devices matched and the planted via fault caught at 0.534. The extraction holds 287 transistors and 6849 fF of wiring against 9315 fF, lp2 and ln2 carry 133 and 128 fF against 278 and 269 fF, int1_gain at tt took 65 to 69 s of CPU against 88 to 96 s in two runs on a shared machine, and the drawn int1 is 483 x 643 µm. The inner nets of units 2 to 4 now carry schematic names (xnetwork_xsp2_boot_top).
 
 Loop benches at the transient fallback
 --------------------------------------
