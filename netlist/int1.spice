@@ -77,8 +77,8 @@ cwiresp sump vss 126f
 cwiresn sumn vss 132f
 cwirelp1 lp1 vss 67f
 cwireln1 ln1 vss 67f
-cwirelp2 lp2 vss 278f
-cwireln2 ln2 vss 269f
+cwirelp2 lp2 vss 133f
+cwireln2 ln2 vss 128f
 cwirexp x1p vss 182f
 cwirexn x1n vss 185f
 .ends int1_network
