@@ -175,7 +175,21 @@ Every figure here is from the schematic, from the ``signoff run`` of commit 27d5
 Layout
 ------
 
-The first integrator is drawn by a Magic script (``make layout``) from the kit's device generators. Its parts (ota1, the CMFB, the common-centroid Cs and Ci arrays with dummy rings, the samplers in their deep n-well, the DAC switches, the test-level decode and the right-plate and reset switches) are stacked on one axis in int1_core, 243 by 1858 µm, which has zero DRC errors and matches int1 in LVS. The layout is not yet part of the sign-off, so every figure above is from the schematic.
+The first integrator is drawn by a Magic script (``make layout``) from the kit's device generators and wired by coordinates. It is one cell, int1, of 483 by 643 µm. The p half is on the left and the n half is its mirror image on the right. The centre column holds the common-centroid Cs and Ci arrays with their dummy rings, the right-plate switches, ota1 with its interdigitated input pair, the output reset, the CMFB and the test-level decode. Each side column holds unit 1's sampler and DAC switch and one triple-width sampler and DAC switch for units 2 to 4, the samplers in their deep n-well.
+
+The layout has zero DRC errors (Magic and the kit's KLayout deck), matches the schematic in LVS, and is signed off with its C-only extraction in its own configuration (navsig_int1). The extracted wiring is listed below.
+
+========================  ========================
+Net (p / n)               Extracted wiring (fF)
+========================  ========================
+x1p / x1n                 187 / 190
+sump / sumn               126 / 132
+rp / rn                   51 / 52
+lp1 / ln1                 67 / 67
+lp2 / ln2                 133 / 128
+========================  ========================
+
+The whole-core benches simulate int1's schematic with these values as lumped wire estimates, because the extraction (287 transistors, one per finger, and 1193 wiring capacitors) raises the cost of a whole-core run by about half. The extracted int1 alone is simulated for the charge-transfer gain, the settling and both loop margins.
 
 .. image:: int1_layout.png
 

@@ -224,3 +224,8 @@ ota2 gain at 1.62 V and 85 C
 ----------------------------
 
 ota2_swing_gain read 44.6 dB at ff, 1.62 V and 85 C (benches/crossed.toml, ff_hot_lv). With outp at 1.24 V the PMOS cascode had 14 mV less than Vdsat, and the output resistance fell to what the NMOS side alone gives. A regular-threshold PMOS cascode raises the ceiling by its threshold but pushed the PMOS sources into triode (1.3 dB of gain there), and a longer cascode at the same density gained only 0.25 dB. The NMOS cascodes were lengthened instead, from 7.5/1 to 20/2 um, so the branch that stays saturated carries the output resistance. The gain at ±0.35 V per side is now 45.5 dB at ff_hot_lv and 47.8 dB at ss_hot, ota2's least Vds - Vdsat rose from 64 to 83 mV at ff_hot, and int2's differential margin fell from 79.6 to 75.6 degrees at ff_hot from the larger fold-node capacitance (schematic, signoff sim at each corner).
+
+Extracted int1 in the whole-core benches
+----------------------------------------
+
+With int1's layout key in a copy of navsig.toml, the power bench at tt read 0.572 mW against 0.530 mW and took 186 s of CPU against 119 s for the schematic, both run side by side. The whole-core benches (testmode, convert, startup, power) would then cost about half as much again, on a sign-off that already sums to 240 minutes. The layout key therefore stays out of navsig.toml for now. int1's schematic carries the extracted wiring of its nets as lumped estimates (x1p 182 fF beside ota1's own 5 fF, sump 126 fF, lp2 133 fF), which gave int1_settle 60.4 ns at ss_hot against 58.1 ns on the extraction and a differential margin of 75.2 degrees at tt against 74.6 degrees. The extracted int1 itself is simulated in navsig_int1 for its gain, settling and loop margins at all four corners.
