@@ -228,4 +228,4 @@ ota2_swing_gain read 44.6 dB at ff, 1.62 V and 85 C (benches/crossed.toml, ff_ho
 Extracted int1 in the whole-core benches
 ----------------------------------------
 
-With int1's layout key in a copy of navsig.toml, the power bench at tt read 0.572 mW against 0.530 mW and took 186 s of CPU against 119 s for the schematic, both run side by side. The whole-core benches (testmode, convert, startup, power) would then cost about half as much again, on a sign-off that already sums to 240 minutes. The layout key therefore stays out of navsig.toml for now. int1's schematic carries the extracted wiring of its nets as lumped estimates (x1p 182 fF beside ota1's own 5 fF, sump 126 fF, lp2 133 fF), which gave int1_settle 60.4 ns at ss_hot against 58.1 ns on the extraction and a differential margin of 75.2 degrees at tt against 74.6 degrees. The extracted int1 itself is simulated in navsig_int1 for its gain, settling and loop margins at all four corners.
+With int1's layout key in a copy of navsig.toml, the power bench at tt read 0.572 mW against 0.530 mW and took 186 s of CPU against 119 s for the schematic, both run side by side. The whole-core benches (testmode, convert, startup, power) would then cost about half as much again, on a sign-off that already sums to 240 minutes. The layout key therefore stays out of navsig.toml for now. int1's schematic carries the extracted wiring of its nets as lumped estimates (x1p 182 fF beside ota1's own 5 fF, sump 126 fF, lp2 133 fF), which gave int1_settle 59.9 ns at ss_hot against 58.1 ns on the extraction and a differential margin of 75.2 degrees at tt against 74.6 degrees. The extracted int1 itself is simulated in navsig_int1 for its gain, settling and loop margins at all four corners.
