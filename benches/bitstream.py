@@ -47,6 +47,7 @@ def race_margins(wave, vdd):
     A comparator that does not decide within a strobe is left out of that cycle's margin."""
     time = wave["time"]
     strobes = waves.crossings(time, wave["strobe"], vdd / 2)
+    begins = waves.crossings(time, wave["strobe"], vdd / 10)
     p2d = waves.crossings(time, wave["p2d"], vdd / 2)
     rises = {rail: waves.crossings(time, wave[rail], vdd / 2) for rail in ("hp", "hn", "lp", "ln")}
     margins = []
@@ -57,8 +58,9 @@ def race_margins(wave, vdd):
             break
         # a comparator still undecided when its strobe ends keeps the code it latched before
         valid = [strobe]
+        begin = strobe_begin(begins, strobe)
         for pair in decided:
-            found = [edge for rail in pair for edge in rises[rail] if strobe < edge < later[0] + 50e-9]
+            found = [edge for rail in pair for edge in rises[rail] if begin < edge < later[0] + 50e-9]
             if found:
                 decided[pair] = True
                 valid.append(min(found))
@@ -71,15 +73,26 @@ def race_margins(wave, vdd):
     return np.array(margins)
 
 
+def strobe_begin(begins, strobe):
+    """The last crossing of 10 % of vdd before the strobe's crossing of half of vdd.
+
+    One coarse time step can carry both the strobe's rise and a fast decision, so a rail read by interpolation at the
+    strobe's middle may already look high. The rails are judged from the strobe's start instead."""
+    before = begins[begins <= strobe]
+    return before[-1] if len(before) else strobe
+
+
 def strobe_faults(wave, vdd):
     """Times of the strobes in which a comparator misbehaves, and the number of strobes judged.
 
     Every crossing of the four rails from the strobe's rise to the next fall of p2d is judged. A fault is a rail high
-    as the strobe rises, a rail that falls while the strobe is high, both rails of one comparator high together,
-    a rail that rises after the strobe, or a decision at the strobe's end that is not the rail that rose first."""
+    at the last sample before the strobe starts to rise, a rail that falls while the strobe is high, both rails of one
+    comparator high together, a rail that rises after the strobe, or a decision at the strobe's end that is not the
+    rail that rose first."""
     time = wave["time"]
     level = vdd / 2
     rises = waves.crossings(time, wave["strobe"], level)
+    begins = waves.crossings(time, wave["strobe"], vdd / 10)
     ends = waves.crossings(time, wave["strobe"], level, rising=False)
     stops = waves.crossings(time, wave["p2d"], level, rising=False)
     edges = {rail: (waves.crossings(time, wave[rail], level), waves.crossings(time, wave[rail], level, rising=False))
@@ -91,14 +104,17 @@ def strobe_faults(wave, vdd):
         if len(end) == 0 or len(stop) == 0:
             break
         end, stop = end[0], stop[0]
-        inside = (time >= start) & (time <= stop)
-        fault = any(np.interp(start, time, wave[rail]) > level for rail in edges)
+        begin = strobe_begin(begins, start)
+        inside = (time >= begin) & (time <= stop)
+        # the last sample taken before the strobe begins to rise
+        before = max(np.searchsorted(time, begin) - 1, 0)
+        fault = any(wave[rail][before] > level for rail in edges)
         for pair in (("hp", "hn"), ("lp", "ln")):
             first = None
             for rail in pair:
                 up, down = edges[rail]
-                fault |= bool(np.any((down > start) & (down < end)) or np.any((up > end) & (up < stop)))
-                early = up[(up > start) & (up < end)]
+                fault |= bool(np.any((down > begin) & (down < end)) or np.any((up > end) & (up < stop)))
+                early = up[(up > begin) & (up < end)]
                 if len(early) and (first is None or early[0] < first[1]):
                     first = (rail, early[0])
             fault |= bool(np.any((wave[pair[0]][inside] > level) & (wave[pair[1]][inside] > level)))

@@ -225,3 +225,31 @@ def test_an_undecided_comparator_is_left_out_of_its_cycle():
     wave["ln"] = np.where(first, 0.0, wave["ln"])
     margins = bitstream.race_margins(wave, VDD)
     assert margins == pytest.approx([5e-9, 3.5e-9, 3.5e-9], abs=0.1e-9)
+
+
+def coarse(wave, cycle, step=0.7e-9):
+    """The wave with one time step across the strobe's rise of that cycle, which ends with the strobe at 75 % of vdd
+    and the rail already decided, as the solver took it in a core run."""
+    start = strobe_time(cycle)
+    time = wave["time"]
+    keep = (time < start - 0.3e-9) | (time > start + 0.4e-9)
+    grid = np.sort(np.concatenate([time[keep], [start - 0.3e-9, start - 0.3e-9 + step]]))
+    result = {name: grid if name == "time" else np.interp(grid, time, values) for name, values in wave.items()}
+    result["strobe"][grid == start - 0.3e-9 + step] = 0.75 * VDD
+    return result
+
+
+def test_a_decision_inside_the_strobe_step_is_no_fault():
+    wave = coarse(synthetic.core_wave([1, 0, -1, 0], decide=0.2e-9), 2)
+    faults, judged = bitstream.strobe_faults(wave, VDD)
+    assert len(faults) == 0 and judged == 4
+    assert len(bitstream.race_margins(wave, VDD)) == 4
+
+
+def test_a_rail_high_before_a_coarse_strobe_step_is_a_fault():
+    wave = dense(synthetic.core_wave([1, 0, -1, 0], decide=0.2e-9))
+    time = wave["time"]
+    start = strobe_time(2)
+    wave["hn"] = np.where((time > start - 10e-9) & (time < start + 5e-9), VDD, wave["hn"])
+    faults, _ = bitstream.strobe_faults(coarse(wave, 2), VDD)
+    assert faults == pytest.approx([start], abs=0.2e-9)
