@@ -1,6 +1,5 @@
 navsig conversion of +0.5 FS and -0.5 FS DC through the input pins
 .include core.inc
-.include strobe_steps.inc
 
 * segments start at cycles 2 and 147, each with one reset cycle
 .param step={148*period-10n}

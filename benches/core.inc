@@ -1,7 +1,7 @@
 * whole core with its pins driven as on the board
 .include fixture.inc
 
-vclock clock_source 0 pulse(0 {vdd} {period} 0.2n 0.2n {period/2-0.2n} {period})
+vclock clock_source 0 pulse(0 {vdd} {period} 1n 1n {period/2-1n} {period})
 
 * input pins: source resistance and pin capacitance
 rinp inp_source inp 50

@@ -26,6 +26,5 @@ ibias vdd ibias 10u
 * bench logic supply, kept out of the core's power
 vbench vddbench 0 {vdd}
 
-* clock driver: finite edges from the source, then a kit inverter pair
-xclock1 clock_source 0 0 vddbench vddbench clock_inverted sky130_fd_sc_hd__inv_2
-xclock2 clock_inverted 0 0 vddbench vddbench clk sky130_fd_sc_hd__inv_4
+* clock driver output resistance
+rclock clock_source clk 100

@@ -1,6 +1,5 @@
 navsig -3 dBFS sine at bin 3 of a 2048-cycle record, transistors, devices noiseless
 .include core.inc
-.include strobe_steps.inc
 
 * 7.5 kHz is exactly 3 cycles of a 2048-period record; the record starts at cycle 64
 .param amplitude=0.353973 frequency={3/(2048*period)}

@@ -1,6 +1,5 @@
 navsig test mode: levels -1/4, 0 and +1/4 FS, each after a reset, 16 settling and 128 counted cycles
 .include core.inc
-.include strobe_steps.inc
 
 * cycle k starts at (k+1) periods; levels start at cycles 2, 147 and 292 with one reset cycle each
 .param tneg_end={148*period-10n} tpos_start={293*period-10n}

@@ -58,30 +58,30 @@ C {lab_pin.sym} 20 270 0 0 {name=l34 lab=latchn}
 C {lab_pin.sym} -20 240 0 0 {name=l35 lab=resetb}
 C {lab_pin.sym} 20 240 0 0 {name=l36 lab=vdd}
 T {precharge on resetb only after strobe has cut the tail, so a reset edge cannot regenerate} 40 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 240 0 0 {name=Mdpn L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 240 0 0 {name=Mdpn L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 210 0 0 {name=l37 lab=dp}
 C {lab_pin.sym} 280 270 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} 240 240 0 0 {name=l39 lab=latchp}
 C {lab_pin.sym} 280 240 0 0 {name=l40 lab=vss}
-T {drives the code latch} 300 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 240 0 0 {name=Mdpp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {2/0.84 um: trips near 0.4 vdd, below the latch's tie level} 300 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 240 0 0 {name=Mdpp L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 210 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 540 270 0 0 {name=l42 lab=dp}
 C {lab_pin.sym} 500 240 0 0 {name=l43 lab=latchp}
 C {lab_pin.sym} 540 240 0 0 {name=l44 lab=vdd}
-T {drives the code latch} 560 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 240 0 0 {name=Mdnn L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {2/0.84 um: trips near 0.4 vdd, below the latch's tie level} 560 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 240 0 0 {name=Mdnn L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 210 0 0 {name=l45 lab=dn}
 C {lab_pin.sym} 800 270 0 0 {name=l46 lab=vss}
 C {lab_pin.sym} 760 240 0 0 {name=l47 lab=latchn}
 C {lab_pin.sym} 800 240 0 0 {name=l48 lab=vss}
-T {drives the code latch} 820 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 240 0 0 {name=Mdnp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {2/0.84 um: trips near 0.4 vdd, below the latch's tie level} 820 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 240 0 0 {name=Mdnp L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 210 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 1060 270 0 0 {name=l50 lab=dn}
 C {lab_pin.sym} 1020 240 0 0 {name=l51 lab=latchn}
 C {lab_pin.sym} 1060 240 0 0 {name=l52 lab=vdd}
-T {drives the code latch} 1080 180 0 0 0.2 0.2 {}
+T {2/0.84 um: trips near 0.4 vdd, below the latch's tie level} 1080 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 240 0 0 {name=Mclear L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 210 0 0 {name=l53 lab=q}
 C {lab_pin.sym} 1320 270 0 0 {name=l54 lab=vss}

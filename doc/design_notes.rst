@@ -172,3 +172,13 @@ Clock edge and solver tolerance
 -------------------------------
 
 Two cheaper simulations were tried on the whole core at tt. A clock source with 2 ns edges cut the accepted time points of a 30-cycle run by 31 %, but clk then rose in about 360 ps into the clock generator, and convert read 67 and -60 with 58 comparator faults and 105 cycles whose DAC level differed from the pins, against 64, -64 and none with 0.2 ns edges (clk in about 95 ps). The edges went back to 0.2 ns and the dependence is listed as open. On an intermediate quantizer with those 2 ns edges, reltol = 2e-3 cut the CPU time of convert at tt from 742 to 413 s but raised the cycles whose DAC level differed from the pins from 33 to 199 and moved a count, so it was refused. A larger maximum step (40 ns against 10 ns) saved 9 % of the time points and no time, and itl4 changed nothing.
+
+Comparator rails at a tie
+-------------------------
+
+At ss_hot the race bench counted 3 comparator rails that fell while the strobe was high, all in the sub-µV steps of its bisection. At a tie both latch nodes of the StrongARM fall together and wait near 0.80 V, half of the 1.62 V supply, until regeneration starts. The rail inverters (1/2 µm) switched at 0.82 V there, so both rails rose to about 0.7 V, and one could cross half of vdd before the other side won and pulled it back. The rail inverters are now 2/0.84 µm. They switch at 0.69 to 0.82 V over the four corners, about 0.4 vdd, and their outputs stay under 60 mV with the input at half of vdd. The race bench at ss_hot now counts no falls, and its decision at 10 mV takes 1.06 ns against 0.97 ns before.
+
+Clock edge and coarse time steps
+--------------------------------
+
+With 2 ns edges at the clock source, convert at tt had read 58 comparator faults. A 63-cycle core run at tt reproduced 19 faults in 62 strobes, and every one was a rail found high as the strobe rose. In each, a single time step of about 0.55 ns carried both the strobe's rise and a fast decision, and the reader interpolated the rail at the strobe's middle, where it already looked high. The clock generator does not depend on the edge. Driven through 100 Ω at ss_cold, its p1 fall to p2 rise read 4.818 and 4.814 ns with 0.2 and 2 ns edges at the source, and its strobe lasted 3.622 and 3.621 ns. A buffered clock input, one more inverter ahead of the phase logic, gave the same figures within 10 ps, so it was not kept. The reader now takes a rail's level at the last sample before the strobe passes 10 % of vdd, and looks for decisions from that crossing on. The same run then shows no fault outside the first reset cycle.
