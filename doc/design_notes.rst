@@ -182,3 +182,18 @@ Clock edge and coarse time steps
 --------------------------------
 
 With 2 ns edges at the clock source, convert at tt had read 58 comparator faults. A 63-cycle core run at tt reproduced 19 faults in 62 strobes, and every one was a rail found high as the strobe rose. In each, a single time step of about 0.55 ns carried both the strobe's rise and a fast decision, and the reader interpolated the rail at the strobe's middle, where it already looked high. The clock generator does not depend on the edge. Driven through 100 Ω at ss_cold, its p1 fall to p2 rise read 4.818 and 4.814 ns with 0.2 and 2 ns edges at the source, and its strobe lasted 3.622 and 3.621 ns. A buffered clock input, one more inverter ahead of the phase logic, gave the same figures within 10 ps, so it was not kept. The reader now takes a rail's level at the last sample before the strobe passes 10 % of vdd, and looks for decisions from that crossing on. The same run then shows no fault outside the first reset cycle.
+
+Time-step guide
+---------------
+
+The core benches had placed a breakpoint every 0.5 ns for 4.5 ns after each falling clock edge, because single time steps across the strobe's fall had flipped decided comparators. The guide cost 19 % more Newton iterations in a 23-cycle core run at tt (18150 against 15228). It is gone. With the skewed rail inverters, the reader above and 1 ns clock edges, convert reads +64 and -64 with no comparator fault in the counted cycles and no cycle whose DAC level differs from the pins at all four corners.
+
+Cost of the core simulation
+---------------------------
+
+In a 53-cycle power run at tt the core took 123 accepted and 34 rejected time points and 670 Newton iterations a cycle, and loading the device models took 73 % of the transient time, so the cost follows iterations times devices. About 80 of the accepted points lie within 2 ns after the two clock edges, where 15 to 20 gate outputs switch one after another. The clock generator is not the cost itself. With every phase from an ideal source the iterations stayed the same (15327 against 15228 in 23 cycles), and without the quantizer they fell by 8 %. The kit inverter pair that drove clk from a 0.2 ns source edge was replaced by the driver's 100 Ω output resistance and a 1 ns edge, which cut the iterations by 19 % (12367). Edges of 0.5 and 2 ns through the same resistance gave 14358 and 15209, because a slower ramp costs more iterations at each point than it saves in points.
+
+Charge tolerance
+----------------
+
+A charge floor of 1e-13 C for the truncation-error test (chgtol, ten times the default) cut the Newton iterations of a 23-cycle core run at tt by a further 17 % and the CPU time of convert at tt from 7.3 to 4.7 minutes. Convert then read +63 against +64, its largest X1 rose from 494 to 1120 mV and X1 at the end of p2 from 250 to 500 mV, and its least race margin fell from 1.73 to 0.96 ns, so the option was refused.
