@@ -191,7 +191,7 @@ The core benches had placed a breakpoint every 0.5 ns for 4.5 ns after each fall
 Cost of the core simulation
 ---------------------------
 
-In a 53-cycle power run at tt the core took 123 accepted and 34 rejected time points and 670 Newton iterations a cycle, and loading the device models took 73 % of the transient time, so the cost follows iterations times devices. About 80 of the accepted points lie within 2 ns after the two clock edges, where 15 to 20 gate outputs switch one after another. The clock generator is not the cost itself. With every phase from an ideal source the iterations stayed the same (15327 against 15228 in 23 cycles), and without the quantizer they fell by 8 %. The kit inverter pair that drove clk from a 0.2 ns source edge was replaced by the driver's 100 Ω output resistance and a 1 ns edge, which cut the iterations by 19 % (12367). Edges of 0.5 and 2 ns through the same resistance gave 14358 and 15209, because a slower ramp costs more iterations at each point than it saves in points.
+In a 53-cycle power run at tt the core took 123 accepted and 34 rejected time points and 670 Newton iterations a cycle, and loading the device models took 73 % of the transient time, so the cost follows iterations times devices. About 80 of the accepted points lie within 2 ns after the two clock edges, where 15 to 20 gate outputs switch one after another. The clock generator is not the cost itself. With every phase from an ideal source the iterations stayed the same (15327 against 15228 in 23 cycles), and without the quantizer they fell by 8 %. The kit inverter pair that drove clk from a 0.2 ns source edge was replaced by the driver's 100 Ω output resistance and a 1 ns edge, which cut the iterations by 19 % (12367). Edges of 0.5 and 2 ns through the same resistance gave 14358 and 15209, because a slower ramp costs more iterations at each point than it saves in points. Run side by side with the previous benches at tt, the first 83 cycles of convert took 80 s of CPU against 155 s (546 against 806 iterations a cycle), and the 53-cycle power run 45 s of transient analysis against 60 s.
 
 Charge tolerance
 ----------------
