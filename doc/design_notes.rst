@@ -176,7 +176,7 @@ Two cheaper simulations were tried on the whole core at tt. A clock source with 
 Comparator rails at a tie
 -------------------------
 
-At ss_hot the race bench counted 3 comparator rails that fell while the strobe was high, all in the sub-µV steps of its bisection. At a tie both latch nodes of the StrongARM fall together and wait near 0.80 V, half of the 1.62 V supply, until regeneration starts. The rail inverters (1/2 µm) switched at 0.82 V there, so both rails rose to about 0.7 V, and one could cross half of vdd before the other side won and pulled it back. The rail inverters are now 2/0.84 µm. They switch at 0.69 to 0.82 V over the four corners, about 0.4 vdd, and their outputs stay under 60 mV with the input at half of vdd. The race bench at ss_hot now counts no falls, and its decision at 10 mV takes 1.06 ns against 0.97 ns before.
+At ss_hot the race bench counted 3 comparator rails that fell while the strobe was high, all in the sub-µV steps of its bisection. At a tie both latch nodes of the StrongARM fall together and wait near 0.80 V, half of the 1.62 V supply, until regeneration starts. The rail inverters (1/2 µm) switched at 0.82 V there, so both rails rose to about 0.7 V, and one could cross half of vdd before the other side won and pulled it back. The rail inverters are now 2/0.84 µm. They switch at 0.69 to 0.82 V over the four corners, about 0.4 vdd, and their outputs stay under 60 mV with the input at half of vdd. The race bench now counts no falls at any corner, with race margins of 1.69 ns at tt, 1.90 ns at ss_cold, 2.69 ns at ss_hot and 1.08 ns at ff_hot. The weaker pull-up slows the decision at 10 mV in the comparator bench at ss_cold from 0.70 to 0.91 ns.
 
 Clock edge and coarse time steps
 --------------------------------
