@@ -55,8 +55,8 @@ R1 to R11 and S1 come from reviews of the plan before any circuit existed, worke
    * - R9
      - medium
      - The plan did not say how the rows on the extracted first integrator would see the extraction.
-     - Once drawn, int1 gets its layout key in the models configuration and a configuration of kind analog of its own.
-     - pending key int1_layout until navsig_int1 and the layout key exist (every part is drawn, with an LVS match outside the sign-off)
+     - int1 is drawn and has a configuration of kind analog of its own (navsig_int1), which runs DRC, LVS, the C-only extraction, int1_gain, int1_settle and both loop margins on the extraction at all four corners. The whole-core benches still simulate its schematic, with the extracted wiring as lumped estimates, because the extraction raises their cost by about half.
+     - navsig_int1; pending key int1_layout until the layout key is in the models configuration
    * - R10
      - medium
      - Flicker noise of NMOS folding sinks at L = 1 µm gives about -81 dBFS in band, below the 80 dB row.
@@ -71,7 +71,7 @@ R1 to R11 and S1 come from reviews of the plan before any circuit existed, worke
      - high
      - The strobe was the inverse of p1, so both comparators evaluated through p2 while the summers reset and X1 moved. At ss_cold a tie still open when p2 rose was finished by the reset, and the +0.5 FS comparator reversed 3.5 ns after the strobe.
      - The strobe is NOR(p1, hold) and ends before p2 rises, 1.4 ns (ff_hot) to 3.6 ns (ss_cold) after p1 falls. The StrongARM precharge takes p2b, so the summers reset only after the comparators are in reset.
-     - race at every corner (bisection to a 0.24 µV tie, race_reversal counts outputs that fall while strobe is high); convert at every corner. race_reversal reads 3 at ss_hot and is listed as open.
+     - race at every corner (bisection to a 0.24 µV tie, race_reversal counts outputs that fall while strobe is high); convert at every corner. race_reversal read 3 at ss_hot until the rail inverters were skewed to switch below half of vdd, and reads 0 at every corner now.
    * - R13
      - high
      - The DAC switches decoded the raw comparator rails with a precharged vcm gate, so a reversal connected vrefp and vrefn to the same plates while the pins read +1.
@@ -90,7 +90,7 @@ R1 to R11 and S1 come from reviews of the plan before any circuit existed, worke
    * - R16
      - high
      - The core cost 1.1 s of CPU a cycle alone and 2.3 to 2.5 s inside a sign-off, so the sine record sat outside CI and a 2-core machine would miss CI's time.
-     - sampler_hd runs at 20 kHz on 256 samples (2 minutes a corner against 14). A 2 ns clock-source edge and reltol = 2e-3 were tried and refused. The core has not become cheaper, so the sine record stays outside CI.
+     - sampler_hd runs at 20 kHz on 256 samples (2 minutes a corner against 14). The core benches drive clk through 100 Ω from 1 ns edges and force no time steps near the strobe, which halves the CPU of convert at tt (0.97 against 1.87 s a cycle). A 2 ns clock-source edge, reltol = 2e-3 and chgtol = 1e-13 were tried and refused. The sine record still stays outside CI.
      - CPU per cycle and the summed run time of a clean-clone sign-off in the README's benchmark table; core_speed stays open
    * - R17
      - medium
