@@ -254,3 +254,8 @@ Charge tolerance
 ----------------
 
 A charge floor of 1e-13 C for the truncation-error test (chgtol, ten times the default) cut the Newton iterations of a 23-cycle core run at tt by a further 17 % and the CPU time of convert at tt from 7.3 to 4.7 minutes. Convert then read +63 against +64, its largest X1 rose from 494 to 1120 mV and X1 at the end of p2 from 250 to 500 mV, and its least race margin fell from 1.73 to 0.96 ns, so the option was refused.
+
+Crossed corners of the reworked blocks
+--------------------------------------
+
+The comparator, summer, clock generator, DAC switch, switch, sampler and first-integrator benches were run again at the four crossings of benches/crossed.toml on the present cells (signoff sim, schematic). Every row held except two that stay listed. sampler_stress read -76 to -104 mV, as at the locked corners, and switch_droop read 829 µV at ff, 1.62 V, 85 C, as before. The least margins elsewhere were a comparator decision of 0.86 ns and nonoverlap of 4.69 ns (ss_cold_lowrc), int1_settle of 51.1 ns (ff_hot_highrc), int1's differential margin of 70.6 degrees (ss_cold_lowrc), and sampler HD3 of -106.1 dBc (ss_cold_hv).
