@@ -254,3 +254,8 @@ Charge tolerance
 ----------------
 
 A charge floor of 1e-13 C for the truncation-error test (chgtol, ten times the default) cut the Newton iterations of a 23-cycle core run at tt by a further 17 % and the CPU time of convert at tt from 7.3 to 4.7 minutes. Convert then read +63 against +64, its largest X1 rose from 494 to 1120 mV and X1 at the end of p2 from 250 to 500 mV, and its least race margin fell from 1.73 to 0.96 ns, so the option was refused.
+
+Race bench time step
+--------------------
+
+The race bench took 342 to 442 s of CPU a corner, almost all of it in the 14 fine bisection steps and the race-margin run at a 20 ps step cap over whole runs. The cap is now applied only in windows of cycles 1 to 3 by breakpoint sources, 8 ns from 1 ns before each clock rise and 10 ns from 1 ns before each clock fall, and the rest runs at 1 ns. A first version guided only the strobe windows and moved the trip point by 89 µV at tt, because the summer top plates left floating at the clock rise had taken 1 ns trapezoidal steps and stood 50 µV (top plate) off by the strobe. With the rise windows the plates agree within 0.7 µV. In user CPU time, with at most two runs at once, the new bench took 114 s against 442 s at tt, 136 s against 415 s at ss_cold, 129 s against 349 s at ss_hot and 117 s against 342 s at ff_hot. It counts no falls at any corner, strobe_to_valid_10mv_ns is within 2 ps, and race_margin_ns is within 5 ps at tt, ss_hot and ff_hot (1.690, 2.688 and 1.072 ns) but reads 2.030 ns against 1.897 ns at ss_cold. The trip point moved by 155, -102, -22 and 31 µV (tt, ss_cold, ss_hot, ff_hot), far beyond the 0.24 µV bracket. That bracket is finer than the simulation can resolve a tie. A 10 ps cap over whole runs puts the tt trip point between 6600 and 6605 µV against 6564 µV at 20 ps. At ss_cold the decision is not monotonic near the tie in either bench. The old one decides 0 again 1 and 3 µV above its own trip point and 1 from 6 µV, and the guided one decides 0 from 0.2 to 8 µV above it and 1 at 10 µV. The bisection can therefore stop on a narrow island of 1 decisions below the band where the decision really turns, and the guided bench leaves less than 2 µV between that band and the 10 µV cycle at ss_cold. With breakpoints 10 ps apart that cycle decided 0 and the race margin read 0 ns.
