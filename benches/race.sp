@@ -36,19 +36,6 @@ vun unsource 0 pwl(0 {0.9-(utrip-large)/2} 200n {0.9-(utrip-large)/2} 201n {0.9-
 rup upsource up 100
 run unsource un 100
 
-* time-step guide for cycles 1 to 3
-* the corners of each pulse are breakpoints 20 ps apart, which cap the step from 1 ns before each
-* clock edge until the summer top plates float (rise) or p2d has risen (fall)
-* coarse steps there shift the floating plates by tens of uV and tip a latch at a tie
-* no device reads the guide, and guided = 0 moves its windows past the end of the run
-.param guided=1 rise=8n fall=10n
-vrise1 rise1 0 pulse(0 1 {10n+1*period-1n+(1-guided)*1u} 20p 20p 20p 80p {rise/80p})
-vrise2 rise2 0 pulse(0 1 {10n+2*period-1n+(1-guided)*1u} 20p 20p 20p 80p {rise/80p})
-vrise3 rise3 0 pulse(0 1 {10n+3*period-1n+(1-guided)*1u} 20p 20p 20p 80p {rise/80p})
-vfall1 fall1 0 pulse(0 1 {10n+1.5*period-1n+(1-guided)*1u} 20p 20p 20p 80p {fall/80p})
-vfall2 fall2 0 pulse(0 1 {10n+2.5*period-1n+(1-guided)*1u} 20p 20p 20p 80p {fall/80p})
-vfall3 fall3 0 pulse(0 1 {10n+3.5*period-1n+(1-guided)*1u} 20p 20p 20p 80p {fall/80p})
-
 * integrator outputs at rest
 rx1p vcm x1p 200
 rx1n vcm x1n 200
@@ -67,7 +54,7 @@ xcbelowb belowb 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 mf=1
 set num_threads=1
 
 * trip point of the +0.5 FS threshold in uV from 0.5 V, tie in the cycle strobed near 304 ns, after a decision of 0
-* the last steps run guided, because 1 ns steps tip the latch by numerical error near a tie
+* the last steps run at 20 ps, because 1 ns steps tip the latch by numerical error near a tie
 * a comparator output that falls before the strobe does is a reversal
 let falls = 0
 let low = -100000
@@ -78,15 +65,13 @@ while step < 26
   set trial = "$&middle"
   alterparam shift = $trial
   alterparam small = 0
-  alterparam guided = 0
-  if step > 11
-    alterparam guided = 1
-  end
   reset
   save hp xquantizer.hn xquantizer.lp ln plus strobe vdd
   let count = 0
-  tran 1n 325n
-  if step > 11
+  if step < 12
+    tran 1n 325n
+  else
+    tran 1n 325n 0 0.02n
     let half = 0.5*v(vdd)[0]
     meas tran opened when v(strobe)=$&half rise=1 td=295n
     meas tran closed when v(strobe)=$&half fall=1 td=295n
@@ -122,10 +107,9 @@ set falls = "$&falls"
 * 10 uV above the trip point after a 0, then 10 mV below and above
 alterparam shift = $trip
 alterparam small = 10u
-alterparam guided = 1
 reset
 save hp xquantizer.hn xquantizer.lp ln plus plusb belowb minus strobe p2d vdd
-tran 1n 720n
+tran 1n 720n 0 0.02n
 meas tran supply find v(vdd) at=10n
 let half = 0.5*supply
 
