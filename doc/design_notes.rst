@@ -258,4 +258,4 @@ A charge floor of 1e-13 C for the truncation-error test (chgtol, ten times the d
 Race bench time step
 --------------------
 
-The race bench took 342 to 442 s of CPU a corner, almost all of it in the 14 fine bisection steps and the race-margin run at a 20 ps step cap over whole runs. The cap is now applied only in windows of cycles 1 to 3 by breakpoint sources, 8 ns from 1 ns before each clock rise and 10 ns from 1 ns before each clock fall, and the rest runs at 1 ns. A first version guided only the strobe windows and moved the trip point by 89 µV at tt, because the summer top plates left floating at the clock rise had taken 1 ns trapezoidal steps and stood 50 µV (top plate) off by the strobe. With the rise windows the plates agree within 0.7 µV. In user CPU time, with at most two runs at once, the new bench took 114 s against 442 s at tt, 136 s against 415 s at ss_cold, 129 s against 349 s at ss_hot and 117 s against 342 s at ff_hot. It counts no falls at any corner, strobe_to_valid_10mv_ns is within 2 ps, and race_margin_ns is within 5 ps at tt, ss_hot and ff_hot (1.690, 2.688 and 1.072 ns) but reads 2.030 ns against 1.897 ns at ss_cold. The trip point moved by 155, -102, -22 and 31 µV (tt, ss_cold, ss_hot, ff_hot), far beyond the 0.24 µV bracket. That bracket is finer than the simulation can resolve a tie. A 10 ps cap over whole runs puts the tt trip point between 6600 and 6605 µV against 6564 µV at 20 ps. At ss_cold the decision is not monotonic near the tie in either bench. The old one decides 0 again 1 and 3 µV above its own trip point and 1 from 6 µV, and the guided one decides 0 from 0.2 to 8 µV above it and 1 at 10 µV. The bisection can therefore stop on a narrow island of 1 decisions below the band where the decision really turns, and the guided bench leaves less than 2 µV between that band and the 10 µV cycle at ss_cold. With breakpoints 10 ps apart that cycle decided 0 and the race margin read 0 ns.
+The race bench takes 342 to 442 s of CPU a corner, almost all of it in the 14 fine bisection steps and the race-margin run at a 20 ps step cap over whole runs. A cheaper version applied the cap only in windows of cycles 1 to 3, placed by bench sources with a breakpoint every 20 ps, 8 ns from 1 ns before each clock rise and 10 ns from 1 ns before each clock fall, and ran the rest at 1 ns. The rise windows were needed because the summer top plates, left floating at the clock rise, stood 50 µV off by the strobe after 1 ns trapezoidal steps. With them the plates agreed with the 20 ps run within 0.7 µV. In user CPU time, with at most two runs at once, the guided bench took 114 s against 442 s at tt, 136 s against 415 s at ss_cold, 129 s against 349 s at ss_hot and 117 s against 342 s at ff_hot. It counted no falls, strobe_to_valid_10mv_ns was within 2 ps and race_margin_ns within 5 ps at tt, ss_hot and ff_hot, but it read 2.030 ns against 1.897 ns at ss_cold, and the trip point moved by 155, -102, -22 and 31 µV (tt, ss_cold, ss_hot, ff_hot) against a 0.24 µV bracket. Each breakpoint restarts the integration at first order with a step near 2 ps, so the guided run resolves a tie differently. Near its trip point at ss_cold it decided 0 from 0.2 to 8 µV above it and 1 at 10 µV, and moving every window 10 ps earlier made the 10 µV cycle decide 0, so the race margin read 0 ns. The 20 ps bench changed by 3 ps in race margin and 1.7 µV in trip point at a 19 ps cap, and a 10 ps cap moved the tt trip point by about 40 µV (6600 to 6605 µV against 6564 µV). The race bench therefore keeps its 20 ps cap over whole runs, and its cost is still open.
