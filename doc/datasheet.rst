@@ -105,7 +105,7 @@ done, pass and both counts hold until the next start or reset.
 Results
 -------
 
-Every figure here is from the schematic, from the ``signoff run`` of commit 27d5cf3 in a clean clone. Worst means the worst of the four corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
+Every figure here is from the clean-clone ``.ci/run`` of commit 2ab79e9. The whole core and the blocks are simulated from the schematic, with the first integrator's extracted wiring as lumped estimates, and figures marked extracted come from the C-only extraction of the drawn first integrator. Worst means the worst of the four corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
 
 .. list-table:: Whole core
    :header-rows: 1
@@ -114,7 +114,7 @@ Every figure here is from the schematic, from the ``signoff run`` of commit 27d5
      - Result
      - Bench
    * - Test-mode counts at -1/4, 0, +1/4 FS, 128 cycles
-     - -32, 0, +32 at every corner; -33 to +33 over 4 mismatch samples at tt
+     - -32 (-33 at ss_cold), 0, +32 at every corner; -33 to +33 over 4 mismatch samples at tt
      - testmode
    * - Counts at ±0.5 FS DC, 128 cycles
      - +64 and -64 at every corner
@@ -129,10 +129,10 @@ Every figure here is from the schematic, from the ``signoff run`` of commit 27d5
      - 0.530 mW
      - power
    * - Race margin at 10 µV, p2d rise minus the code at the DAC decode
-     - 1.15 ns (ff_hot)
+     - 1.08 ns (ff_hot)
      - race
    * - SNDR of a -3 dBFS sine at 7.5 kHz, tt, devices noiseless, outside CI
-     - 87.0 dB on the cells of commit de6097e, before the quantizer, DAC switches and sampler were reworked; not rerun since
+     - 90.6 dB (tone -3.00 dBFS, X2 peak 344 mV) on cells and benches equal to those of commit 2ab79e9
      - sine (make sine)
 
 .. list-table:: Integrators and blocks, worst corner
@@ -142,13 +142,16 @@ Every figure here is from the schematic, from the ``signoff run`` of commit 27d5
      - Result
      - Bench
    * - First integrator settling to 0.05 % of a 1.0 V step
-     - 54.4 ns (ss_hot)
+     - 59.9 ns (ss_hot); extracted 58.1 ns (ss_hot)
      - int1_settle
+   * - First integrator charge-transfer gain Cs/Ci, extracted
+     - 0.49965 (ss_hot) to 0.49996 (ff_hot)
+     - int1_gain
    * - First integrator phase margin, differential and CMFB loops
-     - 68.6 and 86.9 deg (ss_cold)
+     - 72.3 (ff_hot) and 87.4 deg (ss_cold); extracted 71.3 (ff_hot) and 90.4 deg (ss_cold)
      - int1_loop
    * - Second integrator phase margin, differential and CMFB loops
-     - 79.6 and 83.7 deg
+     - 75.6 (ff_hot) and 81.5 deg (ss_cold)
      - int2_loop
    * - ota1 gain, unity-gain frequency, slew rate
      - 58.2 dB, 50.1 MHz, 41.8 V/µs
@@ -157,13 +160,13 @@ Every figure here is from the schematic, from the ``signoff run`` of commit 27d5
      - -99.0 dBFS
      - ota1_noise
    * - ota2 gain at ±0.35 V per side
-     - 47.3 dB (ss_hot)
+     - 47.8 dB (ss_hot)
      - ota2_swing
    * - Comparator offset sigma, 4 samples at tt
-     - 2.34 mV
+     - 2.12 mV
      - comparator
    * - Comparator decision at 10 mV
-     - 0.70 ns (ss_cold)
+     - 0.91 ns (ss_cold)
      - comparator
    * - Sampler HD2 and HD3 at -3 dBFS, 20 kHz
      - -133.2 and -103.8 dBc (ss_hot)
@@ -177,7 +180,7 @@ Layout
 
 The first integrator is drawn by a Magic script (``make layout``) from the kit's device generators and wired by coordinates. It is one cell, int1, of 483 by 643 µm. The p half is on the left and the n half is its mirror image on the right. The centre column holds the common-centroid Cs and Ci arrays with their dummy rings, the right-plate switches, ota1 with its interdigitated input pair, the output reset, the CMFB and the test-level decode. Each side column holds unit 1's sampler and DAC switch and one triple-width sampler and DAC switch for units 2 to 4, the samplers in their deep n-well.
 
-The layout has zero DRC errors (Magic and the kit's KLayout deck), matches the schematic in LVS, and is signed off with its C-only extraction in its own configuration (navsig_int1). The extracted wiring is listed below.
+The layout has zero DRC errors (Magic and the kit's KLayout deck), matches the schematic in LVS, and is signed off with its C-only extraction in its own configuration (navsig_int1). The extracted wiring below is from signoff's extraction in the clean-clone run of commit 2ab79e9.
 
 ========================  ========================
 Net (p / n)               Extracted wiring (fF)
@@ -196,8 +199,6 @@ The whole-core benches simulate int1's schematic with these values as lumped wir
 Known limits
 ------------
 
-The core simulates at 1.08 s CPU per clock cycle alone and 1.9 to 2.6 s inside a sign-off, so the 2113-cycle sine record runs outside CI (``make sine``) and has not been repeated on the present quantizer and sampler.
+The core simulates at 0.86 s of CPU per clock cycle alone and about 2.2 to 2.5 s inside a sign-off, so the 2113-cycle sine record runs outside CI (``make sine``), and the whole-core benches simulate the first integrator's schematic with its extracted wiring lumped, not its extraction.
 
-In the race bench at ss_hot, 3 comparator outputs fall while the strobe is high during the bisection of a sub-µV tie. The code is latched at the end of the strobe, so a glitch only matters if it changes the latched state, and this is open until its cause is known.
-
-The sampler's devices see spikes of up to 104 mV above vdd, each under 1 ns, at the clock edges. The quantizer misreads when the clock reaches the core with edges of about 360 ps instead of about 95 ps. The model, the test logic and the planted faults are not built yet.
+The sampler's devices see spikes of up to 104 mV above vdd, each under 1 ns, at the clock edges. Held for 1 ns, the worst is 10 mV above vdd. At ff, 1.62 V and 85 C the DAC switch's open vcm gate leaks 2.1 nA, which moves a floating plate by 829 µV in 100 ns. The model, the test logic and its planted fault are not built yet.
