@@ -47,17 +47,17 @@ The sine record is not in CI. On cells and benches equal to those of commit 2ab7
 
 ## Simulation cost
 
-The whole core has 417 MOSFETs and 118 MIM capacitors in its schematic. The drawn first integrator extracts to 287 transistors (one per finger) and 1193 wiring capacitors against its schematic's 216 transistors. The sign-off figures below are from the clean-clone `.ci/run` of commit 2ab79e9 on this machine (8 cores, nothing else running), and the run time of each run is its wall time from the start of its deck to the end of its log. The CPU time alone is from a paired run of the power bench at tt on the same circuit.
+The whole core has 417 MOSFETs and 118 MIM capacitors in its schematic. The drawn first integrator extracts to 287 transistors (one per finger) and 1193 wiring capacitors against its schematic's 216 transistors. The sign-off figures below are from the clean-clone `.ci/run` of commit 2ab79e9 on this machine (8 cores, nothing else running), and the run time of each run is its wall time from the start of its deck to the end of its log. The CPU time alone is from a run of testmode at tt on the same commit after the sign-off, and from a paired run of the power bench.
 
 | Measure | Value |
 |---|---|
-| CPU per clock cycle, whole core alone at tt | 0.86 s of transient analysis (power, 53 cycles), against 1.12 s before the clock drive and step guide were changed |
+| CPU per clock cycle, whole core alone at tt | 1.9 s (testmode, 438 cycles in 13.9 min, run alone after the sign-off); 0.86 s of transient analysis in a paired power run (53 cycles), against 1.12 s before the clock drive and step guide were changed |
 | CPU per clock cycle, whole core inside the sign-off | 2.2 s (testmode, 438 cycles in 16.3 min a run) and 2.5 s (convert, 293 cycles in 12.2 min a run) |
 | Wall time of the clean-clone `.ci/run` | 41.1 min (navsig 35.4 min of spec runs, navsig_int1 about 5 min) |
 | Run time of the sign-off's 89 deck runs, summed | 287 min (user CPU of the whole `.ci/run`: 291 min) |
 | Largest shares | testmode 130 min (8 runs), convert 49, race 40, comparator 15, sampler_hd 9, switch_ron 9, startup 8, extracted int1_settle 8 and int1_gain 7 |
 
-A run inside the sign-off costs two to three times what it costs alone, because eight runs share the machine, and that share rose with this change: the core benches' own cost fell by a third to a half in paired runs, but the sum went from 241 min (commit 27d5cf3) to 287 min with the extracted first integrator's runs added. The sum is over the plan's 240 minutes, so the 42-minute sine record stays outside CI and the cost is listed as open (`core_speed`), with the attempts recorded in the design notes.
+The testmode run at tt took 1.1 times as long inside the sign-off as alone (15.7 against 13.9 min). Against the run of commit 27d5cf3, testmode fell from 150 to 130 min, while convert, race, comparator and startup took longer (38 to 49, 23 to 40, 8 to 15 and 4 to 8 min), and the runs on the extracted first integrator were added. What the heavier wire estimates of int1 and the machine's load each contribute is not separated. The sum is over the plan's 240 minutes, so the 42-minute sine record stays outside CI and the cost is listed as open (`core_speed`), with the attempts recorded in the design notes.
 
 ## Building and testing
 
