@@ -96,7 +96,7 @@ convert: setup netlists
 	signoff sim signoff/navsig.toml convert --corner tt
 
 sine: setup netlists
-	signoff sim benches/long.toml sine --corner tt
+	signoff sim signoff/navsig.toml sine --corner tt
 
 spread:
 	$(PYTHON) benches/record_spread.py

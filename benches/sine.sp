@@ -15,7 +15,7 @@ rtneg tneg_source tneg 1k
 rtpos tpos_source tpos 1k
 
 .save v(clk) v(plus) v(minus) v(xdut.x2p) v(xdut.x2n) v(xdut.p2d)
-+ v(xdut.xint1.xnetwork.xdp1.refp_gate) v(xdut.xint1.xnetwork.xdp1.refn_gate) v(xdut.xint1.xnetwork.xdp1.cm_gate)
++ v(xdut.xint1.xnetwork_xdp1_refp_gate) v(xdut.xint1.xnetwork_xdp1_refn_gate) v(xdut.xint1.xnetwork_xdp1_cm_gate)
 .tran 10n {2113*period+10n}
 
 .control
@@ -31,9 +31,9 @@ let settled = x2_size*window
 meas tran x2_settled_mv max settled from=3u
 
 * p side of unit 1 against the pins; a cycle read wrong all through its window counts one
-let refp = v(xdut.xint1.xnetwork.xdp1.refp_gate) lt half
-let refn = v(xdut.xint1.xnetwork.xdp1.refn_gate) gt half
-let zero = v(xdut.xint1.xnetwork.xdp1.cm_gate) gt half
+let refp = v(xdut.xint1.xnetwork_xdp1_refp_gate) lt half
+let refn = v(xdut.xint1.xnetwork_xdp1_refn_gate) gt half
+let zero = v(xdut.xint1.xnetwork_xdp1_cm_gate) gt half
 let code = (v(plus) gt half) - (v(minus) gt half)
 let wrong = ((((refp + refn + zero) ne 1) + ((refp - refn) ne code)) gt 0)*window
 meas tran wrong_time integ wrong from=3u

@@ -36,10 +36,10 @@ cinn inn 0 2p
 xdut inp inn plus minus clk 0 0 0 0 vrefp vrefn vcm vcmi ibias vdd 0 navsig
 
 .save v(clk) v(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-+ v(xdut.xint1.xnetwork.xsp1.boot_top) v(xdut.xint1.xnetwork.xsp1.boot_bottom)
-+ v(xdut.xint1.xnetwork.xsp2.boot_top) v(xdut.xint1.xnetwork.xsp2.boot_bottom)
-+ v(xdut.xint1.xnetwork.xsn1.boot_top) v(xdut.xint1.xnetwork.xsn1.boot_bottom)
-+ v(xdut.xint1.xnetwork.xsn2.boot_top) v(xdut.xint1.xnetwork.xsn2.boot_bottom)
++ v(xdut.xint1.xnetwork_xsp1_boot_top) v(xdut.xint1.xnetwork_xsp1_boot_bottom)
++ v(xdut.xint1.xnetwork_xsp2_boot_top) v(xdut.xint1.xnetwork_xsp2_boot_bottom)
++ v(xdut.xint1.xnetwork_xsn1_boot_top) v(xdut.xint1.xnetwork_xsn1_boot_bottom)
++ v(xdut.xint1.xnetwork_xsn2_boot_top) v(xdut.xint1.xnetwork_xsn2_boot_bottom)
 .tran 10n {40*period} uic
 
 .control
@@ -48,9 +48,9 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata startup_waves.txt v(clk) v(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-+ v(xdut.xint1.xnetwork.xsp1.boot_top) v(xdut.xint1.xnetwork.xsp1.boot_bottom)
-+ v(xdut.xint1.xnetwork.xsp2.boot_top) v(xdut.xint1.xnetwork.xsp2.boot_bottom)
-+ v(xdut.xint1.xnetwork.xsn1.boot_top) v(xdut.xint1.xnetwork.xsn1.boot_bottom)
-+ v(xdut.xint1.xnetwork.xsn2.boot_top) v(xdut.xint1.xnetwork.xsn2.boot_bottom)
++ v(xdut.xint1.xnetwork_xsp1_boot_top) v(xdut.xint1.xnetwork_xsp1_boot_bottom)
++ v(xdut.xint1.xnetwork_xsp2_boot_top) v(xdut.xint1.xnetwork_xsp2_boot_bottom)
++ v(xdut.xint1.xnetwork_xsn1_boot_top) v(xdut.xint1.xnetwork_xsn1_boot_bottom)
++ v(xdut.xint1.xnetwork_xsn2_boot_top) v(xdut.xint1.xnetwork_xsn2_boot_bottom)
 .endc
 .end

@@ -70,15 +70,4 @@ xmro x1p reset x1n vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 ad=0.29 as=0.29 pd
 xmrop x1p resetb x1n vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmri sump reset sumn vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wiring of the drawn int1 from its extraction (navsig_int1), lumped to vss
-cwirerp rp vss 51f
-cwirern rn vss 52f
-cwiresp sump vss 126f
-cwiresn sumn vss 132f
-cwirelp1 lp1 vss 67f
-cwireln1 ln1 vss 67f
-cwirelp2 lp2 vss 133f
-cwireln2 ln2 vss 128f
-cwirexp x1p vss 182f
-cwirexn x1n vss 185f
 .ends int1_network
