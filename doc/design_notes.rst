@@ -336,3 +336,8 @@ int1_gain           ff_hot   charge gain, extracted                0.49997      
 dacswitch_timing and int1_settle keep their records, because every cut tried moved a figure. dacswitch_timing with 2 ns steps in place of 0.5 ns took 12 to 23 % less CPU, but its plate settling at ss_cold read 18.14 ns against 18.56 ns, and 18.40 ns with 1 ns steps. int1_settle with 12 ordinary cycles in place of 16 read 59.76 ns against 59.89 ns at ss_hot, with 8 cycles 59.12 ns, and with a 3 ns step 59.68 ns for 9 % less CPU.
 
 sampler_hd was not converged at reltol = 1e-5. Its HD3 read -106.44, -104.50 and -104.60 dBc at tt with reltol = 1e-5, 3e-6 and 1e-6, and -103.78, -106.24 and -106.09 dBc at ss_hot. It read -101.74 dBc at 3e-5 (tt), and a 20 ns step cap in place of 5 ns moved it by 0.5 dB with no saving. At ff_hot it read -108.3 dBc at 1e-5 and -118.0 dBc at 3e-6. The bench now runs at reltol = 3e-6, which took 35 % more CPU over the four corners than 1e-5 side by side.
+
+Comparator offset over 24 samples
+---------------------------------
+
+Four mismatch samples had given a comparator offset sigma of 2.22 mV, which with three degrees of freedom bounds the true sigma only under 6.5 mV at 95 %. Over 24 fixed-seed samples at tt the same comparator read 2.59 mV (-5.72 to 2.98 mV), and the 95 % upper bound from the chi-square distribution with 23 degrees of freedom is 1.33 times that, 3.43 mV, above the 3 mV that the swing budget of the integrators assumes. The input pair now has twice the width (16/0.75 µm). Over the same 24 samples the sigma is 1.72 mV (-3.56 to 2.23 mV), bounded under 2.28 mV at 95 %, and the decision at 10 mV takes 0.909 ns at ss_cold against 0.92 ns before. The threshold through one summer stays between 0.500 and 0.502 FS at the four corners.
