@@ -88,8 +88,9 @@ proc int1 {} {
         vrefp vrefn vcm vcmi vbp vbpc vbnc vbcm vdd vss}
     set nets [concat $ports {lp1 lp2 ln1 ln2 rp rn sump sumn cmfb p1t p1tp p1tn p1tz}]
 
-    # nets of each half, innermost first, and the channel that each side of a column faces
-    set inner [dict create left {x1p sumn rp lp1 lp2} right {x1n sump rn ln1 ln2}]
+    # nets of each half, innermost first, and the channel that each side of a
+    # column faces. cmfb lies inside the phase trunks, so that its jogs cross none.
+    set inner [dict create left {x1p sumn rp lp1 lp2 cmfb} right {x1n sump rn ln1 ln2}]
     set faces [dict create centre {left il right ir} left {left ol right il} right {left ir right or}]
 
     set extents [dict create]

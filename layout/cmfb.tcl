@@ -5,14 +5,15 @@ proc cmfb {} {
     set pswitch [device sky130_fd_pr__pfet_01v8_lvt l 0.35 {*}$small]
     set capacitor [device sky130_fd_pr__cap_mim_m3_1 w 6.9 l 6.9]
 
-    # the sense capacitors and the gates on outp, outn and cmfb come first, next
-    # to ota1 above, so that the output tracks stay short
+    # the sense capacitors and the gates on cmfb, outp and outn come first, next
+    # to ota1 above. The cmfb gates lead, so that the cmfb jog leaves the cell
+    # two rows above the p1 jog rather than beside it.
     set sense {xc1 cmfb outp xc2 cmfb outn}
     set gates {
-        xm5 xm6 outerp outp p1
-        xm13 xm14 outern outn p1
         xm7 xm8 innerp cmfb p1
         xm15 xm16 innern cmfb p1
+        xm5 xm6 outerp outp p1
+        xm13 xm14 outern outn p1
         xm1 xm2 outerp vcm p2
         xm9 xm10 outern vcm p2
         xm3 xm4 innerp vbcm p2
@@ -20,8 +21,10 @@ proc cmfb {} {
     }
     set refresh {xc3 innerp outerp xc4 innern outern}
     set half [expr {max([half_width $capacitor], 200 + 2 * max([half_width $nswitch], [half_width $pswitch]))}]
-    set left {outp outn cmfb outerp innerp outern innern vcm vbcm p1 p2 vss}
-    set right {outp outn cmfb outerp innerp outern innern vcm vbcm p1b p2b vdd}
+    # cmfb takes the outermost tracks, beside vss and vdd, so that its jog
+    # crosses no phase track
+    set left {outp outn outerp innerp outern innern vcm vbcm p1 p2 vss cmfb}
+    set right {outp outn outerp innerp outern innern vcm vbcm p1b p2b vdd cmfb}
     channel_setup [expr {-$half - 400}] [expr {$half + 400}] 320 $left $right
 
     set y 0
