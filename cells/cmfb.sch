@@ -119,6 +119,15 @@ T {minimum lvt gate: least charge injection} 260 710 0 0 0.2 0.2 {}
 C {capa.sym} 640 660 0 0 {name=Cwire1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 640 630 0 0 {name=l73 lab=cmfb}
 C {lab_pin.sym} 640 690 0 0 {name=l74 lab=vss}
+T {int2's routing; int1's cmfb is simulated from its extraction} 580 710 0 0 0.2 0.2 {}
+C {capa.sym} 960 660 0 0 {name=Cwire2 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 960 630 0 0 {name=l75 lab=cmfb}
+C {lab_pin.sym} 960 690 0 0 {name=l76 lab=p1}
+T {drawn cell: gate wiring of the p1 switches} 900 710 0 0 0.2 0.2 {}
+C {capa.sym} 1280 660 0 0 {name=Cwire3 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1280 630 0 0 {name=l77 lab=cmfb}
+C {lab_pin.sym} 1280 690 0 0 {name=l78 lab=p1b}
+T {drawn cell: p1b, equal to p1, so the edges cancel} 1220 710 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=outp}
 C {ipin.sym} -400 -280 0 0 {name=p2 lab=outn}
 C {opin.sym} -400 -260 0 0 {name=p3 lab=cmfb}
