@@ -341,3 +341,8 @@ Comparator offset over 24 samples
 ---------------------------------
 
 Four mismatch samples had given a comparator offset sigma of 2.22 mV, which with three degrees of freedom bounds the true sigma only under 6.5 mV at 95 %. Over 24 fixed-seed samples at tt the same comparator read 2.59 mV (-5.72 to 2.98 mV), and the 95 % upper bound from the chi-square distribution with 23 degrees of freedom is 1.33 times that, 3.43 mV, above the 3 mV that the swing budget of the integrators assumes. The input pair now has twice the width (16/0.75 µm). Over the same 24 samples the sigma is 1.72 mV (-3.56 to 2.23 mV), bounded under 2.28 mV at 95 %, and the decision at 10 mV takes 0.909 ns at ss_cold against 0.92 ns before. The threshold through one summer stays between 0.500 and 0.502 FS at the four corners.
+
+Common mode of the drawn first integrator
+-----------------------------------------
+
+With int1 simulated from its extraction, its output common mode settled 25 to 43 mV above vcm (932.9 mV at tt, 924.5 at ss_cold, 918.1 at ss_hot, 942.5 at ff_hot), and the start-up row failed at tt, ss_cold and ff_hot, where the schematic settles within 10 mV. The cmfb net left the CMFB cell on a jog that ran 11.6 µm beside the p1 jog at the minimum 2.5 µm pitch and crossed the p1, p2 and p1db trunks, which put 5.17 fF from p1 and 0.93 fF each from p2 and p1db onto a 79 fF node that the CMFB holds only through its switched capacitors. Moving the CMFB's own gate rows to the head of the cell alone brought the p1 coupling to 1.75 fF, and placing the cmfb trunk inside the phase trunks to 0.84 fF against 0.47 fF to p1b, which still read 920.1 mV at ff_hot. cmfb now also takes the outermost tracks of the cell, beside vss and vdd, so its jog crosses no phase track. What remains is 0.47 fF to p1 and 0.46 fF to p1b inside the CMFB cell, which cancel, and the cmfb schematic carries both for int2. The common mode of int1 now settles at 911.3 mV at tt, 907.2 at ss_cold, 901.2 at ss_hot and 916.7 at ff_hot, in 11, 13, 11 and 9 cycles, on Magic's extraction. The rest of the offset at ff_hot follows the phase coupling of the refresh-capacitor plates, whose p2 and p2b parts differ by 0.2 to 0.3 fF in the switch geometry: removing those couplings in a copy of the extraction moved the offset from 16.8 mV to between 9.6 and 13.3 mV. The area is unchanged, the phase trunks on the left moved out by one 3.2 µm pitch, and int1's rows in navsig_int1 moved by under 0.3 ns and 0.2 degrees.
