@@ -44,6 +44,11 @@ proc cmfb {} {
     foreach {name top bottom} $refresh {
         lassign [place_row $y [list $capacitor] [list $name]] placed y
         wire_capacitor [lindex $placed 0] $capacitor $top $bottom
+        # both tracks of a plate run down to its capacitor, so that each
+        # crosses as many p2 gate stubs as p2b stubs
+        set y0 [dict get [lindex $placed 0] y]
+        reach right $top $y0
+        reach left $bottom $y0
     }
 
     finish_channels [expr {$y - 200}] 300 {outp outn cmfb p1 p1b p2 p2b vcm vbcm vdd vss} [bus_heights $gaps]
