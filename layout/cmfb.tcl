@@ -41,6 +41,7 @@ proc cmfb {} {
         wire_small $p right $a $b ${phase}b vdd
         lappend gaps [expr {$y + 280}] [expr {$y + 40}]
     }
+    set y_gates $y
     foreach {name top bottom} $refresh {
         lassign [place_row $y [list $capacitor] [list $name]] placed y
         wire_capacitor [lindex $placed 0] $capacitor $top $bottom
@@ -49,6 +50,17 @@ proc cmfb {} {
         set y0 [dict get [lindex $placed 0] y]
         reach right $top $y0
         reach left $bottom $y0
+    }
+
+    # three p2b stubs cross the right tracks of the inner plates, about 0.25
+    # and 0.4 fF, to take back the negative charge that the p2 nfets leave on
+    # those plates when they open
+    set x_p2b [track_x right p2b]
+    set x_end [expr {[track_x right innerp] - 120}]
+    foreach k {0 1 2} {
+        set y_stub [expr {$y_gates - 300 - $k * 200}]
+        stub $x_end $y_stub $x_p2b 32
+        reach right p2b $y_stub
     }
 
     finish_channels [expr {$y - 200}] 300 {outp outn cmfb p1 p1b p2 p2b vcm vbcm vdd vss} [bus_heights $gaps]
