@@ -346,3 +346,8 @@ Common mode of the drawn first integrator
 -----------------------------------------
 
 With int1 simulated from its extraction, its output common mode settled 25 to 43 mV above vcm (932.9 mV at tt, 924.5 at ss_cold, 918.1 at ss_hot, 942.5 at ff_hot), and the start-up row failed at tt, ss_cold and ff_hot, where the schematic settles within 10 mV. The cmfb net left the CMFB cell on a jog that ran 11.6 µm beside the p1 jog at the minimum 2.5 µm pitch and crossed the p1, p2 and p1db trunks, which put 5.17 fF from p1 and 0.93 fF each from p2 and p1db onto a 79 fF node that the CMFB holds only through its switched capacitors. Moving the CMFB's own gate rows to the head of the cell alone brought the p1 coupling to 1.75 fF, and placing the cmfb trunk inside the phase trunks to 0.84 fF against 0.47 fF to p1b, which still read 920.1 mV at ff_hot. cmfb now also takes the outermost tracks of the cell, beside vss and vdd, so its jog crosses no phase track. What remains is 0.47 fF to p1 and 0.46 fF to p1b inside the CMFB cell, which cancel, and the cmfb schematic carries both for int2. The common mode of int1 now settles at 911.3 mV at tt, 907.2 at ss_cold, 901.2 at ss_hot and 916.7 at ff_hot, in 11, 13, 11 and 9 cycles, on Magic's extraction. The rest of the offset at ff_hot follows the phase coupling of the refresh-capacitor plates, whose p2 and p2b parts differ by 0.2 to 0.3 fF in the switch geometry: removing those couplings in a copy of the extraction moved the offset from 16.8 mV to between 9.6 and 13.3 mV. The area is unchanged, the phase trunks on the left moved out by one 3.2 µm pitch, and int1's rows in navsig_int1 moved by under 0.3 ns and 0.2 degrees.
+
+Charge of the CMFB refresh plates
+---------------------------------
+
+After the cmfb net was moved away from the phase lines, int1's common mode still settled 16 mV above vcm at ff_hot on the extraction, against about 8 mV on the schematic. Removing phase couplings in copies of the extraction placed the rest on the two inner refresh-capacitor plates of the CMFB, whose couplings to p2 exceeded those to p2b (1.296 against 1.025 fF on innerp, 1.671 against 1.480 fF on innern), because one track of each plate stopped short of its capacitor and crossed fewer p2b stubs than p2 stubs. Removing the outer plates' couplings moved the offset by 0.6 mV, the inner plates' by 4.5 mV. Both tracks of each plate now run down to its capacitor, which left p2 ahead by 0.09 fF and the offset at 913.4 mV at ff_hot. Even with every inner-plate coupling removed the offset stayed at 11.2 mV there, because the p2 nfets leave negative charge on the inner plates as they open. Three p2b stubs below the last gate row now cross the inner plates' right tracks (0.25 and 0.4 fF) and take that charge back. int1's common mode settles at 901.1 mV at tt, 899.0 at ss_cold, 892.8 at ss_hot and 904.6 at ff_hot, in 11, 13, 11 and 11 cycles (Magic's extraction), with the CMFB margin at 90.2 degrees at ss_cold. A full-size nfet dummy on p2b overcorrected to -25 mV at ff_hot (and int2's schematic to -13 mV), a pfet dummy left +9.3 mV, narrower inner pfets +13.5 mV and doubled refresh capacitors +12.6 mV, so none was kept. The stubs cancel a charge by a drawn coupling, so their size belongs to this drawing and is checked by the start-up row at every corner. The cmfb schematic that int2 shares does not carry the 1.2 to 1.9 fF of plate-to-phase coupling.
