@@ -14,6 +14,9 @@ class CodeError(Exception):
 
 CLASH = 2
 
+# switch gates of the p side of unit 1, under their names in the flat extraction of int1
+GATES = {gate: f"xnetwork_xdp1_{gate}" for gate in ("refp_gate", "refn_gate", "cm_gate")}
+
 
 def decisions(wave, vdd):
     """The code decided in each clock cycle, read at the next rising edge: +1 plus, -1 minus, 0 neither.
@@ -172,9 +175,11 @@ def main(arguments=None):
     names = options.names.split(",")
     starts = [options.first + index * options.pitch for index in range(len(names))]
     columns = ["clk", "plus", "minus", "strobe", "p2d", "hp", "hn", "lp", "ln",
-               "refp_gate", "refn_gate", "cm_gate", "x1p", "x1n", "x2p", "x2n"]
+               *GATES.values(), "x1p", "x1n", "x2p", "x2n"]
     try:
         wave = waves.read(options.file, columns)
+        for short, flat in GATES.items():
+            wave[short] = wave.pop(flat)
         codes = decisions(wave, options.vdd)
         counts = window_counts(codes, starts, options.length)
         # the race is judged in the counted cycles, after each reset has settled

@@ -19,10 +19,14 @@ def code_wave(codes, delay=5e-9, edge=0.2e-9):
     return {name: np.array(column) for name, column in zip(("time", "clk", "plus", "minus"), zip(*points))}
 
 
+# the switch gates as the core benches probe them in the flat extraction of int1
+FLAT = {gate: f"xdut.xint1.xnetwork_xdp1_{gate}" for gate in ("refp_gate", "refn_gate", "cm_gate")}
+
+
 def write(path, wave):
     names = list(wave)
     with open(path, "w") as handle:
-        handle.write(" ".join(["time" if name == "time" else f"v({name})" for name in names]) + "\n")
+        handle.write(" ".join(["time" if name == "time" else f"v({FLAT.get(name, name)})" for name in names]) + "\n")
         for row in zip(*(wave[name] for name in names)):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
