@@ -45,9 +45,9 @@ vhighn highn 0 0.9
 vlown lown 0 0.9
 
 * the quantizer's comparators, reset in p2d here, and code
-xcomparehigh highp highn hp hn plus plusb strobe p2db vdd 0 strongarm
-xcomparelow lowp lown ln lp below belowb strobe p2db vdd 0 strongarm
-xcode plus belowb minus vdd 0 quantizer_code
+xcomparehigh highp highn hp hn high highb strobe p2db vdd 0 strongarm
+xcomparelow lowp lown ln lp low lowb strobe p2db vdd 0 strongarm
+xcode high highb low plus plusb belowb minus vdd 0 quantizer_code
 
 * test controls, changed in the gap after p2d
 .param change=192n
@@ -76,6 +76,9 @@ xsampleunitp inp plate_unitp p1d p1db test vdd 0 sampler
 xsamplegroupp inp plate_groupp p1d p1db test vdd 0 sampler m=3
 xsampleunitn inn plate_unitn p1d p1db test vdd 0 sampler
 xsamplegroupn inn plate_groupn p1d p1db test vdd 0 sampler m=3
+
+* drawn wiring of the code lines
+.include code_wiring.inc
 
 * sampling units, bottom plate on the switches
 xcunitp vcmi plate_unitp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
