@@ -14,9 +14,6 @@ class CodeError(Exception):
 
 CLASH = 2
 
-# switch gates of the p side of unit 1, under their names in the flat extraction of int1
-GATES = {gate: f"xnetwork_xdp1_{gate}" for gate in ("refp_gate", "refn_gate", "cm_gate")}
-
 
 def decisions(wave, vdd):
     """The code decided in each clock cycle, read at the next rising edge: +1 plus, -1 minus, 0 neither.
@@ -44,35 +41,43 @@ def window_counts(codes, starts, length):
     return [int(np.sum(window(codes, start, length))) for start in starts]
 
 
-def race_margins(wave, vdd):
-    """p2d rise minus the later of the two comparators' decisions, for every cycle from the first strobe.
+CODE_LINES = ("plus", "plusb", "belowb", "minus")
 
-    A comparator that does not decide within a strobe is left out of that cycle's margin."""
+# switch gates of the p side of unit 1, under their names in the flat extraction of int1
+GATES = {gate: f"xnetwork_xdp1_{gate}" for gate in ("refp_gate", "refn_gate", "cm_gate")}
+
+
+def race_margins(wave, vdd):
+    """p2d rise minus the last crossing of half of vdd by any of the four code lines, for every cycle from the first
+    strobe.
+
+    Every crossing from the strobe's start to the next strobe's start counts, so a line that settles after p2d reads a
+    negative margin. In a cycle where no line moves, the code latched before stays valid and the margin runs from the
+    strobe."""
     time = wave["time"]
     strobes = waves.crossings(time, wave["strobe"], vdd / 2)
     begins = waves.crossings(time, wave["strobe"], vdd / 10)
     p2d = waves.crossings(time, wave["p2d"], vdd / 2)
-    rises = {rail: waves.crossings(time, wave[rail], vdd / 2) for rail in ("hp", "hn", "lp", "ln")}
+    moves = {line: np.sort(np.concatenate([waves.crossings(time, wave[line], vdd / 2),
+                                           waves.crossings(time, wave[line], vdd / 2, rising=False)]))
+             for line in CODE_LINES}
+    starts = np.array([strobe_begin(begins, strobe) for strobe in strobes])
     margins = []
-    decided = {("hp", "hn"): False, ("lp", "ln"): False}
-    for strobe in strobes:
+    for index, strobe in enumerate(strobes):
         later = p2d[p2d > strobe]
         if len(later) == 0:
             break
-        # a comparator still undecided when its strobe ends keeps the code it latched before
+        stop = starts[index + 1] if index + 1 < len(starts) else time[-1]
         valid = [strobe]
-        begin = strobe_begin(begins, strobe)
-        for pair in decided:
-            found = [edge for rail in pair for edge in rises[rail] if begin < edge < later[0] + 50e-9]
-            if found:
-                decided[pair] = True
-                valid.append(min(found))
+        for line, edges in moves.items():
+            inside = edges[(edges > starts[index]) & (edges <= stop)]
+            valid.extend(inside[-1:])
         margins.append(later[0] - max(valid))
     if not margins:
         raise CodeError("no strobe is followed by a p2d rise")
-    for pair, seen in decided.items():
-        if not seen:
-            raise CodeError(f"no decision of {'/'.join(pair)} after any strobe")
+    for line, edges in moves.items():
+        if not np.any(edges > starts[0]):
+            raise CodeError(f"{line} does not cross half of vdd after any strobe")
     return np.array(margins)
 
 
@@ -174,7 +179,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     names = options.names.split(",")
     starts = [options.first + index * options.pitch for index in range(len(names))]
-    columns = ["clk", "plus", "minus", "strobe", "p2d", "hp", "hn", "lp", "ln",
+    columns = ["clk", "plus", "plusb", "belowb", "minus", "strobe", "p2d", "hp", "hn", "lp", "ln",
                *GATES.values(), "x1p", "x1n", "x2p", "x2n"]
     try:
         wave = waves.read(options.file, columns)

@@ -80,6 +80,8 @@ def core_wave(codes, decide=1e-9, reversal=None, edge=0.1e-9):
     for name, points in signals.items():
         points = sorted(points)
         wave[name] = np.interp(times, [time for time, _ in points], [value for _, value in points])
+    wave["plusb"] = VDD - wave["plus"]
+    wave["belowb"] = VDD - wave["minus"]
     for name, value in (("x1p", 1.0), ("x1n", 0.8), ("x2p", 0.85), ("x2n", 0.95)):
         wave[name] = np.full(len(times), value)
     return wave

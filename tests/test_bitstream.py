@@ -40,37 +40,58 @@ def test_window_counts():
         bitstream.window_counts(codes, [6], 4)
 
 
-def race_wave(hi_delay, lo_delay, p2d_delay, cycles=3):
-    time = np.arange(0, cycles * synthetic.PERIOD, 0.05e-9)
-    wave = {"time": time}
-    phase = time % synthetic.PERIOD
-    half = synthetic.PERIOD / 2
-
-    def step(delay):
-        return VDD * ((phase > half + delay) & (phase < synthetic.PERIOD - 1e-9))
-
-    wave["strobe"] = step(0.0)
-    wave["p2d"] = step(p2d_delay)
-    wave["hp"], wave["hn"] = step(hi_delay), 0 * time
-    wave["lp"], wave["ln"] = 0 * time, step(lo_delay)
-    return wave
+CASES = pathlib.Path(__file__).parent / "cases"
+CODE_LINES = ["strobe", "p2d", "plus", "plusb", "belowb", "minus"]
 
 
-@pytest.mark.parametrize("hi, lo", [(1e-9, 2.5e-9), (2.5e-9, 1e-9)])
-def test_race_margin_takes_the_later_comparator(hi, lo):
-    margins = bitstream.race_margins(race_wave(hi, lo, 6e-9), VDD)
-    assert len(margins) == 3
-    assert margins == pytest.approx(3.5e-9, abs=0.1e-9)
+def case(name):
+    return waves.read(CASES / name, CODE_LINES)
 
 
-def test_race_margin_is_negative_for_a_late_decision():
-    margins = bitstream.race_margins(race_wave(1e-9, 8e-9, 6e-9), VDD)
-    assert margins == pytest.approx(-2e-9, abs=0.1e-9)
+def test_race_margin_runs_from_the_last_code_line():
+    # cycles 0 to +1, +1 to -1 and -1 to 0, p2d at 5.05 ns, last lines at 1.6, 2.6 and 1.5 ns
+    margins = bitstream.race_margins(case("code_lines_wave.txt"), VDD)
+    assert margins == pytest.approx([3.45e-9, 2.45e-9, 3.55e-9], abs=0.01e-9)
 
 
-def test_missing_decision_is_an_error():
-    wave = race_wave(1e-9, 2e-9, 6e-9)
-    wave["ln"] = 0 * wave["time"]
+@pytest.mark.parametrize("first, second", [("belowb", "minus"), ("minus", "belowb")])
+def test_race_margin_takes_the_later_line_in_either_order(first, second):
+    wave = case("code_lines_wave.txt")
+    wave[first], wave[second] = wave["belowb"].copy(), wave["minus"].copy()
+    assert bitstream.race_margins(wave, VDD)[1] == pytest.approx(2.45e-9, abs=0.01e-9)
+
+
+def test_a_line_settling_after_p2d_reads_negative():
+    margins = bitstream.race_margins(case("code_lines_late_wave.txt"), VDD)
+    assert margins == pytest.approx([3.45e-9, -1.45e-9, 3.55e-9], abs=0.01e-9)
+
+
+def test_a_cycle_without_a_code_change_runs_from_the_strobe():
+    wave = case("code_lines_wave.txt")
+    third = wave["time"] > 450e-9
+    for line in ("belowb", "minus"):
+        wave[line] = np.where(third, wave[line][np.searchsorted(wave["time"], 450e-9)], wave[line])
+    assert bitstream.race_margins(wave, VDD)[2] == pytest.approx(5.05e-9, abs=0.01e-9)
+
+
+@pytest.mark.parametrize("name", ["code_lines_garbled_wave.txt", "absent_wave.txt"])
+def test_garbled_code_lines_fail(name):
+    with pytest.raises(waves.WaveError):
+        case(name)
+
+
+def test_a_missing_code_line_fails(tmp_path):
+    wave = case("code_lines_wave.txt")
+    del wave["plusb"]
+    path = tmp_path / "wave.txt"
+    synthetic.write(path, wave)
+    with pytest.raises(waves.WaveError):
+        waves.read(path, CODE_LINES)
+
+
+def test_a_code_line_that_never_moves_fails():
+    wave = case("code_lines_wave.txt")
+    wave["plusb"] = np.full(len(wave["time"]), VDD)
     with pytest.raises(bitstream.CodeError):
         bitstream.race_margins(wave, VDD)
 
@@ -95,24 +116,24 @@ def test_inner_node_columns_are_found_by_their_last_name(tmp_path):
     assert list(waves.read(path, ["strobe"])["strobe"]) == [0.0, 1.8]
 
 
-def test_main_judges_the_race_in_counted_cycles_only(tmp_path, capsys):
-    wave = race_wave(1e-9, 2e-9, 6e-9, cycles=12)
-    phase = wave["time"] % synthetic.PERIOD
-    wave["clk"] = VDD * ((phase > 0.2e-9) & (phase < synthetic.PERIOD / 2))
-    wave["plus"] = wave["minus"] = wave["refn_gate"] = 0 * wave["time"]
-    wave["refp_gate"] = wave["cm_gate"] = VDD + 0 * wave["time"]
-    for name in ("x1p", "x1n", "x2p", "x2n"):
-        wave[name] = 0.9 + 0 * wave["time"]
-    late = wave["time"] < synthetic.PERIOD
-    wave["ln"] = np.where(late, VDD * ((phase > synthetic.PERIOD / 2 + 9e-9) & (phase < synthetic.PERIOD - 1e-9)), wave["ln"])
+@pytest.mark.parametrize("late", [2, 5])
+def test_main_judges_the_race_in_counted_cycles_only(tmp_path, capsys, late):
+    wave = dense(synthetic.core_wave([-1, 1, -1, 1, -1, 1, -1, 1, -1]))
+    time = wave["time"]
+    # a late minus in cycle 0, before the counted cycles, and a later one in a counted cycle
+    for cycle, delay in ((0, 9e-9), (late, 3.5e-9)):
+        start = strobe_time(cycle)
+        shift = (time > start) & (time < start + delay)
+        wave["minus"] = np.where(shift, wave["minus"][np.searchsorted(time, start)], wave["minus"])
     path = tmp_path / "wave.txt"
     synthetic.write(path, wave)
-    bitstream.main([str(path), "--vdd", "1.8", "--names", "a,b", "--first", "2", "--pitch", "4", "--length", "3",
+    bitstream.main([str(path), "--vdd", "1.8", "--names", "a,b", "--first", "1", "--pitch", "4", "--length", "3",
                    "--settled-from", "0"])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert printed["count_a"] == "0" and printed["race_cycles"] == "6"
-    assert float(printed["race_margin_min_ns"]) == pytest.approx(4.0, abs=0.1)
-    assert bitstream.race_margins(wave, VDD)[0] == pytest.approx(-3e-9, abs=0.1e-9)
+    assert printed["race_cycles"] == "6"
+    # p2d at 4.75 ns after the strobe starts, minus at 3.5 ns in the counted cycle and 9 ns in cycle 0
+    assert float(printed["race_margin_min_ns"]) == pytest.approx(1.25, abs=0.06)
+    assert bitstream.race_margins(wave, VDD)[0] == pytest.approx(-4.25e-9, abs=0.06e-9)
 
 
 def dense(wave, step=0.05e-9):
@@ -217,14 +238,6 @@ def test_faults_outside_the_counted_cycles_are_reported_apart(tmp_path, capsys):
                     "--settled-from", "0"])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert printed["comparator_faults"] == "0" and printed["comparator_faults_all"] == "1"
-
-
-def test_an_undecided_comparator_is_left_out_of_its_cycle():
-    wave = race_wave(1e-9, 2.5e-9, 6e-9)
-    first = wave["time"] < synthetic.PERIOD
-    wave["ln"] = np.where(first, 0.0, wave["ln"])
-    margins = bitstream.race_margins(wave, VDD)
-    assert margins == pytest.approx([5e-9, 3.5e-9, 3.5e-9], abs=0.1e-9)
 
 
 def coarse(wave, cycle, step=0.7e-9):
