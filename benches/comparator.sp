@@ -33,9 +33,9 @@ xselectb uselect 0 0 vdd vdd uselectb sky130_fd_sc_hd__inv_1
 xsummer up un x1p x1n x2p x2n outp outn p2 p2b p2d uselect uselectb vrefn vrefp vcm vdd 0 summer
 xcompare outp outn dp dn q qb strobe p2b vdd 0 strongarm
 
-* decode load of the four dac switches
-xcdp dp 0 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 mf=1
-xcdn dn 0 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 mf=1
+* gates of the code-line drivers behind the output latch
+xcq q 0 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 mf=1
+xcqb qb 0 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 mf=1
 
 .control
 set num_threads=1
