@@ -351,3 +351,13 @@ Charge of the CMFB refresh plates
 ---------------------------------
 
 After the cmfb net was moved away from the phase lines, int1's common mode still settled 16 mV above vcm at ff_hot on the extraction, against about 8 mV on the schematic. Removing phase couplings in copies of the extraction placed the rest on the two inner refresh-capacitor plates of the CMFB, whose couplings to p2 exceeded those to p2b (1.296 against 1.025 fF on innerp, 1.671 against 1.480 fF on innern), because one track of each plate stopped short of its capacitor and crossed fewer p2b stubs than p2 stubs. Removing the outer plates' couplings moved the offset by 0.6 mV, the inner plates' by 4.5 mV. Both tracks of each plate now run down to its capacitor, which left p2 ahead by 0.09 fF and the offset at 913.4 mV at ff_hot. Even with every inner-plate coupling removed the offset stayed at 11.2 mV there, because the p2 nfets leave negative charge on the inner plates as they open. Three p2b stubs below the last gate row now cross the inner plates' right tracks (0.25 and 0.4 fF) and take that charge back. int1's common mode settles at 901.1 mV at tt, 899.0 at ss_cold, 892.8 at ss_hot and 904.6 at ff_hot, in 11, 13, 11 and 11 cycles (Magic's extraction), with the CMFB margin at 90.2 degrees at ss_cold. A full-size nfet dummy on p2b overcorrected to -25 mV at ff_hot (and int2's schematic to -13 mV), a pfet dummy left +9.3 mV, narrower inner pfets +13.5 mV and doubled refresh capacitors +12.6 mV, so none was kept. The stubs cancel a charge by a drawn coupling, so their size belongs to this drawing and is checked by the start-up row at every corner. The cmfb schematic that int2 shares does not carry the 1.2 to 1.9 fF of plate-to-phase coupling.
+
+Code-line drivers
+-----------------
+
+The drawn int1 puts 272 to 299 fF of wiring on each code line (plus, plusb, belowb, minus), with 85 fF between plusb and belowb alone, where the quantizer had estimated 20 fF and the output latches were sized for 40 to 50 fF. With that load the code lines settled after p2d rose in four of six transitions (down to -0.37 ns at ff_hot). Inverters of 4/8 µm now drive the four lines from the output latches, and minus is formed by a NAND of highb and low ahead of its driver, so the pins and the DAC decode still take one latched code. The quantizer's own wiring is estimated at 10 fF a code line. The race bench loads the lines as drawn: the four DAC switches on their plates, and the code-line wiring of the extraction (benches/code_wiring.inc), lumped to ground except the couplings between code lines (plusb to belowb 84.7 fF, plus to plusb 50.0 fF, plus to minus 37.3 fF, minus to belowb 16.3 fF). Drivers of 3/6 µm gave 0.861 ns at ff_hot, and 6/12 µm gained only 21 ps over 4/8 µm in a +1 to -1 cycle there. The comparator bench now loads the output latch with the drivers' gates rather than its rails, where the decode load used to sit.
+
+Race over four transitions
+--------------------------
+
+The race margin is now taken from the last of the four code lines to cross half of vdd to the rise of p2d, in the race bench and in the whole-core reader, and a code line that settles after p2d reads a negative margin. The race bench searches a trip point for each transition (0 to +1, 0 to -1, -1 to +1, +1 to -1) after its own previous code, because the trip point moves with that code. At ss_cold the +0.5 FS threshold lies at 0.51165 FS after a -1 and at 0.50631 FS after a 0, 5.3 mV apart at the input, and a -1 to +1 cycle placed 10 µV past the trip point found after a 0 decided 0. The shift is 0.94 mV at ss_hot and under 0.12 mV at tt and ff_hot, and an input far from the threshold one cycle earlier also moved the low threshold at ss_cold. Its cause is not found yet. Searching the -1 to +1 and +1 to -1 trip points within 2 mV of the 0 to ±1 ones left the bracket unstraddled at ss_cold, and a fine bracket of ±2 mV around each transition's own coarse bisection missed the tie at tt by 2.9 mV, so each transition now has its own coarse bisection and a ±5 mV fine bracket. The bench fails on a missing code change or a bracket that never straddles. It takes 23 to 36 fine runs against 6 before, and a fine run with the four DAC switches costs 1.6 times one with lumped capacitors in their place, so the bench took 8.1 times the CPU of the old one at tt, both started together.
