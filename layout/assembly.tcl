@@ -334,6 +334,33 @@ proc int1 {} {
         }
     }
 
+    # inner nets that the core benches probe, labelled on their own tracks
+    # with the flat names of the schematic's path
+    set probes [dict create xdp1 {refp_gate refn_gate cm_gate} \
+        xsp1 {boot_top boot_bottom} xsp2 {boot_top boot_bottom} \
+        xsn1 {boot_top boot_bottom} xsn2 {boot_top boot_bottom}]
+    dict for {instance locals} $probes {
+        lassign [dict get $origins $instance] ox oy
+        set mirror [expr {$instance in [dict get $columns right] ? -1 : 1}]
+        foreach local $locals {
+            set found {}
+            foreach t [dict get $terminals [dict get $cells $instance]] {
+                if {[lindex $t 0] eq $local && [lindex $t 2] eq "metal3"} {
+                    set found $t
+                    break
+                }
+            }
+            if {$found eq ""} {
+                error "no track of $local in $instance"
+            }
+            lassign $found net side layer x1 y1 x2 y2
+            set x [expr {$ox + $mirror * ($x1 + $x2) / 2}]
+            set y [expr {$oy + ($y1 + $y2) / 2}]
+            box [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
+            label xnetwork_${instance}_$local c metal3
+        }
+    }
+
     # p2db is a port of int1 that reaches no device
     set box [list -160 [expr {$y - 520}] 160 $y]
     rect metal5 {*}$box
