@@ -31,7 +31,7 @@ layout:
 		|| { tail -20 build.log; exit 1; }
 	@for cell in $(LAYOUTS); do test -s build/layout/$$cell.gds || { echo "build/layout/$$cell.gds: not written"; exit 1; }; done
 
-# int1 extracted with parallel fingers merged, for a configuration's extracted key
+# int1 extracted with parallel fingers merged, for navsig.toml's extracted key
 .PHONY: extraction
 extraction: build/pex/int1.spice
 
@@ -45,6 +45,7 @@ build/pex/int1.spice: layout
 	sed -e 's/^\.subckt int1_flat /.subckt int1 /' -e 's/^\.ends.*/.ends int1/' -e 's/ *\$$ .*//' build/pex/int1_flat.spice >$@.tmp
 	@grep -q '^\.subckt int1 ' $@.tmp || { echo "$@: no .subckt int1"; exit 1; }
 	@grep -q '^C' $@.tmp || { echo "$@: no wiring capacitance"; exit 1; }
+	@grep -q '^X.* sky130_fd_pr__nfet_01v8 ' $@.tmp || { echo "$@: no transistors"; exit 1; }
 	mv $@.tmp $@
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -87,7 +88,7 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-check: netlists layout lvs_netlists test
+check: netlists layout lvs_netlists extraction test
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== signoff/pending"
 	@cat signoff/pending
