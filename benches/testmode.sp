@@ -30,6 +30,10 @@ let x2_size = 1000*abs(v(xdut.x2p) - v(xdut.x2n))
 meas tran x2_peak_mv max x2_size from=3u
 set wr_singlescale
 set wr_vecnames
-wrdata testmode_waves.txt v(clk) v(plus) v(minus) v(xdut.strobe) v(xdut.p2d) v(xdut.hp) v(xdut.xquant.hn) v(xdut.xquant.lp) v(xdut.ln) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint1.xnetwork_xdp1_refp_gate) v(xdut.xint1.xnetwork_xdp1_refn_gate) v(xdut.xint1.xnetwork_xdp1_cm_gate)
+* the code reader takes the DAC switch gates by their short names
+let refp_gate = v(xdut.xint1.xnetwork_xdp1_refp_gate)
+let refn_gate = v(xdut.xint1.xnetwork_xdp1_refn_gate)
+let cm_gate = v(xdut.xint1.xnetwork_xdp1_cm_gate)
+wrdata testmode_waves.txt v(clk) v(plus) v(minus) v(xdut.strobe) v(xdut.p2d) v(xdut.hp) v(xdut.xquant.hn) v(xdut.xquant.lp) v(xdut.ln) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) refp_gate refn_gate cm_gate
 .endc
 .end
