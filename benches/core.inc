@@ -1,6 +1,10 @@
 * whole core with its pins driven as on the board
 .include fixture.inc
 
+* bypass and trtol = 10 (default 7) cut the extracted core's CPU by a fifth
+* and kept every count within one in the A/B runs at all four corners
+.option bypass=1 trtol=10
+
 vclock clock_source 0 pulse(0 {vdd} {period} 1n 1n {period/2-1n} {period})
 
 * input pins: source resistance and pin capacitance
