@@ -361,3 +361,43 @@ Race over four transitions
 --------------------------
 
 The race margin is now taken from the last of the four code lines to cross half of vdd to the rise of p2d, in the race bench and in the whole-core reader, and a code line that settles after p2d reads a negative margin. The race bench searches a trip point for each transition (0 to +1, 0 to -1, -1 to +1, +1 to -1) after its own previous code, because the trip point moves with that code. At ss_cold the +0.5 FS threshold lies at 0.51165 FS after a -1 and at 0.50631 FS after a 0, 5.3 mV apart at the input, and a -1 to +1 cycle placed 10 µV past the trip point found after a 0 decided 0. The shift is 0.94 mV at ss_hot and under 0.12 mV at tt and ff_hot, and an input far from the threshold one cycle earlier also moved the low threshold at ss_cold. Its cause is not found yet. Searching the -1 to +1 and +1 to -1 trip points within 2 mV of the 0 to ±1 ones left the bracket unstraddled at ss_cold, and a fine bracket of ±2 mV around each transition's own coarse bisection missed the tie at tt by 2.9 mV, so each transition now has its own coarse bisection and a ±5 mV fine bracket. The bench fails on a missing code change or a bracket that never straddles. It takes 23 to 36 fine runs against 6 before, and a fine run with the four DAC switches costs 1.6 times one with lumped capacitors in their place, so the bench took 8.1 times the CPU of the old one at tt, both started together.
+
+Cost of the extracted core
+--------------------------
+
+navsig.toml signs off the project's own extraction of int1 (``make extraction``), matched against the LVS netlist. It merges parallel fingers of one size into one device and keeps couplings of 1 fF and more, which leaves 217 transistors, 68 MIM capacitors and 579 capacitors with 6617 fF of wiring, against 287 transistors and 6849 fF in Magic's netlist for navsig_int1. signoff maps its ports to the schematic's order but keeps Magic's generated names for the inner nets, so the eleven nets that the core benches probe (the three gates of unit 1's DAC switch and both bootstrap plates of the four samplers) are labelled on their tracks in the top cell of the drawing. Each figure below is the 53-cycle power run at tt beside the schematic core of commit c85e781, both started together. The ratio is of user CPU time.
+
+=======================================================  =========  ==========  ==================  ========
+int1 netlist and core options                            CPU ratio  iterations  accepted, rejected  total_mw
+=======================================================  =========  ==========  ==================  ========
+schematic of c85e781 (reference)                         1          29051       5303, 1185          0.530
+Magic's extraction                                       2.12       38255       7000, 2153          0.572
+merged fingers, every capacitance                        1.59       38274       6996, 2158          0.572
+merged fingers, couplings of 0.5 fF and more             1.46       38338       7000, 2147          0.571
+merged fingers, couplings of 1 fF and more               1.40       37748       6973, 1985          0.570
+merged fingers, couplings of 2 fF and more               1.39       37693       6934, 2052          0.565
+1 fF, with bypass                                        1.32       37970       6994, 2015          0.570
+1 fF, with trtol = 10                                    1.32       32982       6059, 1431          0.570
+1 fF, with bypass and trtol = 10, two pairs              1.09, 1.11 32791       6043, 1425          0.568
+the same through ``signoff sim``                         1.12       32733       6038, 1415          0.567
+=======================================================  =========  ==========  ==================  ========
+
+Bypass mostly shortens the model evaluation of each iteration, and trtol = 10 cuts the iterations by 13 %. Two layout changes were tried and not kept. Leaving the sampler's unused p1d input unwired took p1d from 292 to 19 fF and the power to 0.566 mW, but the iterations stayed at 37811 and the CPU at 1.02 times the 1 fF netlist. An empty track beside every phase trunk took the eight phase lines from 1080 to 895 fF and the iterations to 37482, within the machine's scatter in CPU, and grew the area from 3.08e5 to 3.39e5 µm². Both agree with the earlier finding that the phase-line load is real and that the drawing does not win its iterations back.
+
+Bypass and trtol under the A/B rule
+-----------------------------------
+
+A solver option is kept when no count of convert and testmode moves by more than one at any corner, every block figure moves by less than a tenth of its margin, comparator faults and DAC-level mismatches stay at zero, and the sine row is met. bypass = 1 with trtol = 10 in the core benches (benches/core.inc) was run against the same extraction without them. No block bench includes core.inc, so no block figure moved. Every run counted no comparator fault and no DAC-level mismatch, and the sine record at tt read 89.04 dB with the options (X2 peak 369 mV). The whole-core reader's race margin, which is not a row, fell by 0.24 ns in testmode at tt. The options were kept. The testmode runs at tt and ss_hot were nominal copies of the deck, without the mismatch samples.
+
+========================  =====================  =====================  ===================
+Bench and corner          Without options        With both              CPU without, with s
+========================  =====================  =====================  ===================
+testmode tt               -32, 0, 32             -32, 0, 33             381, 318
+testmode ss_cold          -32, 0, 32             -32, 0, 32             442, 296
+testmode ss_hot           -33, 0, 33             -33, 0, 32             508, 386
+testmode ff_hot           -32, 0, 33             -32, 0, 32             400, 328
+convert tt                65, -64                64, -64                not paired, 188
+convert ss_cold           64, -64                64, -64                not paired, 185
+convert ss_hot            63, -64                64, -64                226, 158
+convert ff_hot            65, -64                65, -64                not paired, 161
+========================  =====================  =====================  ===================
