@@ -387,7 +387,7 @@ Bypass mostly shortens the model evaluation of each iteration, and trtol = 10 cu
 Bypass and trtol under the A/B rule
 -----------------------------------
 
-A solver option is kept when no count of convert and testmode moves by more than one at any corner, every block figure moves by less than a tenth of its margin, comparator faults and DAC-level mismatches stay at zero, and the sine row is met. bypass = 1 with trtol = 10 in the core benches (benches/core.inc) was run against the same extraction without them. No block bench includes core.inc, so no block figure moved. Every run counted no comparator fault and no DAC-level mismatch, and the sine record at tt read 89.04 dB with the options (X2 peak 369 mV). The whole-core reader's race margin, which is not a row, fell by 0.24 ns in testmode at tt. The options were kept. The testmode runs at tt and ss_hot were nominal copies of the deck, without the mismatch samples.
+A solver option is kept when no count of convert and testmode moves by more than one at any corner, every block figure moves by less than a tenth of its margin, comparator faults and DAC-level mismatches stay at zero, and the sine row is met. bypass = 1 with trtol = 10 in the core benches (benches/core.inc) was run against the same extraction without them, on the cells of commit 9f88abb, before the code-line drivers, the wider comparator pair and the CMFB changes. No block bench includes core.inc, so no block figure moved. Every run counted no comparator fault and no DAC-level mismatch, and the sine record at tt read 89.04 dB with the options (X2 peak 369 mV). The whole-core reader's race margin, which is not a row, fell by 0.24 ns in testmode at tt. The options were kept. The testmode runs at tt and ss_hot were nominal copies of the deck, without the mismatch samples.
 
 ========================  =====================  =====================  ===================
 Bench and corner          Without options        With both              CPU without, with s
