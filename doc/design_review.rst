@@ -1,7 +1,7 @@
 Design review
 =============
 
-R1 to R11 and S1 come from reviews of the plan before any circuit existed, worked by hand or by the loop's difference equations. R12 to R17 come from a review of the first whole core on transistors and its sign-off run. The fix is in the design, and the last column names the run that covers it. No requirement was eased.
+R1 to R11 and S1 come from reviews of the plan before any circuit existed, worked by hand or by the loop's difference equations. R12 to R17 come from a review of the first whole core on transistors and its sign-off run, and R18 to R23 from a review of the core with its first integrator drawn and extracted. The fix is in the design, and the last column names the run that covers it. No requirement was eased.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,33 @@ R1 to R11 and S1 come from reviews of the plan before any circuit existed, worke
      - The self-test had no defined start, completion or result lifetime. A tester that polls pass after raising vdd can read the result of the previous run and ship a failing part.
      - navsig_test gets start and done. Start clears done, pass and both counts. Done rises once the results are valid, and all of them hold until the next start or reset.
      - logic bench (navsig_test not built yet, listed as pending)
+   * - R18
+     - high
+     - The drawn int1 puts 272 to 299 fF of wiring on each code line, where the latch outputs were sized for 40 to 50 fF. With that load the code lines settled after p2d in four of six transitions (down to -0.37 ns at ff_hot), and a -1 to +1 decision let two switches of one plate conduct together for 392 ps.
+     - Inverters of 4/8 µm drive the four code lines from the output latches. The race bench loads the lines with the four DAC switches on their plates and the extracted code-line wiring, and dacswitch_timing takes the same load.
+     - race and dac_overlap at every corner with the drawn load; convert, testmode and sine on the extracted int1
+   * - R19
+     - medium
+     - The race margin was taken at the comparator rails, for a 0 to +1 decision only, and a code line that crossed after p2d was dropped.
+     - The margin runs from the last of plus, minus, plusb and belowb to cross half of vdd to the rise of p2d, over all four transitions, and a late code line reads a negative margin.
+     - race (race_margin at every corner, worst of four transitions); the whole-core reader in convert and testmode, with tests/test_bitstream.py on a late code line
+   * - R20
+     - medium
+     - A comparator offset sigma from 4 samples bounds the true sigma only under 6.5 mV at 95 %.
+     - comparator_offset runs 24 samples. At the old size they read 2.59 mV, whose 95 % bound of 3.43 mV lies above the 3 mV budget, so the input pair was doubled to 16/0.75 µm (1.72 mV, bound 2.28 mV).
+     - comparator_offset with 24 fixed-seed samples at tt
+   * - R21
+     - high
+     - With int1 drawn, its output common mode settled 25 to 43 mV above vcm, and the start-up row failed at tt, ss_cold and ff_hot.
+     - The cmfb net leaves the CMFB cell on its outer tracks and runs inside the phase trunks (5.17 to 0.47 fF from p1), and the CMFB's inner refresh plates cross as many p2b as p2 stubs plus three p2b stubs that take back the charge of the p2 switches.
+     - startup on the extracted int1 at every corner
+   * - R22
+     - high
+     - The extracted core cost about twice the schematic's CPU a cycle, and the sine record, now in CI, would take a slow-day sign-off past 120 minutes.
+     - The sine row leads the lock, so its run starts first. int1 is simulated from the project's finger-merged extraction with couplings of 1 fF and more, and the core benches run with bypass and trtol = 10, which brought the 53-cycle power run at tt to 1.12 times the CPU of the schematic core of commit c85e781 side by side.
+     - CPU a cycle of the extracted and the schematic core side by side, and the sign-off's wall time, in the README's benchmark table
+   * - R23
+     - medium
+     - The A/B rule for solver options asked for the sine SNDR within 0.5 dB, inside the estimator's own record-to-record scatter.
+     - An option is judged on the DC counts of convert and testmode at every corner (within one count), every block figure within a tenth of its margin, zero comparator faults and DAC-level mismatches, and the sine row met.
+     - the A/B runs of bypass and trtol in the design notes
