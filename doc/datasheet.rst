@@ -105,35 +105,32 @@ done, pass and both counts hold until the next start or reset.
 Results
 -------
 
-Every figure here is from the clean-clone ``.ci/run`` of commit 7f14693. The whole core and the blocks are simulated from the schematic, with the first integrator's extracted wiring as lumped estimates, and figures marked extracted come from the C-only extraction of the drawn first integrator. Worst means the worst of the four corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
+Every figure here is from the clean-clone ``.ci/run`` of commit 81af6ae. The whole core is simulated with its first integrator taken from the C-only extraction of its drawing (marked extracted), and the other blocks from their schematics. Worst means the worst of the four corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
 
-.. list-table:: Whole core
+.. list-table:: Whole core, int1 extracted
    :header-rows: 1
 
    * - Figure
      - Result
      - Bench
+   * - SNDR of a -3 dBFS sine at 7.5 kHz, tt, devices noiseless, one 2048-point record
+     - 85.55 dB (tone -3.00 dBFS)
+     - sine
    * - Test-mode counts at -1/4, 0, +1/4 FS, 128 cycles
-     - -32 (-33 at ss_cold), 0, +32 at every corner; -33 to +33 over 4 mismatch samples at tt
+     - -32 or -33, 0, +32 or +33 at every corner; -34 to +34 over 4 mismatch samples at tt
      - testmode
    * - Counts at ±0.5 FS DC, 128 cycles
-     - +64 and -64 at every corner
+     - +65 and -64 at every corner
      - convert
    * - Cycles whose DAC level differs from the pins
      - 0 at every corner
-     - convert, testmode
+     - convert, testmode, sine
    * - Start-up from a supply ramp
      - 13 cycles (ss_cold)
      - startup
    * - Total power at tt
-     - 0.530 mW
+     - 0.568 mW
      - power
-   * - Race margin at 10 µV, p2d rise minus the code at the DAC decode
-     - 1.08 ns (ff_hot)
-     - race
-   * - SNDR of a -3 dBFS sine at 7.5 kHz, tt, devices noiseless, outside CI
-     - 90.60 dB (tone -3.00 dBFS, X2 peak 344 mV) on the cells and benches of commit 7f14693
-     - sine (benches/long.toml)
 
 .. list-table:: Integrators and blocks, worst corner
    :header-rows: 1
@@ -141,17 +138,17 @@ Every figure here is from the clean-clone ``.ci/run`` of commit 7f14693. The who
    * - Figure
      - Result
      - Bench
-   * - First integrator settling to 0.05 % of a 1.0 V step
-     - 59.9 ns (ss_hot); extracted 58.1 ns (ss_hot)
+   * - First integrator settling to 0.05 % of a 1.0 V step, extracted
+     - 57.98 ns (ss_hot)
      - int1_settle
-   * - First integrator charge-transfer gain Cs/Ci, extracted
-     - 0.49967 (ss_hot) to 0.49994 (ff_hot)
+   * - First integrator charge-transfer gain Cs/Ci, extracted (Magic)
+     - INT1_GAIN
      - int1_gain
-   * - First integrator phase margin, differential and CMFB loops
-     - 72.3 (ff_hot) and 87.4 deg (ss_cold); extracted 71.3 (ff_hot) and 90.4 deg (ss_cold)
+   * - First integrator phase margin, differential and CMFB loops, extracted
+     - 71.3 (ff_hot) and 90.0 deg (ss_cold)
      - int1_loop
    * - Second integrator phase margin, differential and CMFB loops
-     - 75.6 (ff_hot) and 81.5 deg (ss_cold)
+     - 75.6 (ff_hot) and 81.6 deg (ss_cold)
      - int2_loop
    * - ota1 gain, unity-gain frequency, slew rate
      - 58.2 dB, 50.1 MHz, 41.8 V/µs
@@ -162,11 +159,14 @@ Every figure here is from the clean-clone ``.ci/run`` of commit 7f14693. The who
    * - ota2 gain at ±0.35 V per side
      - 47.8 dB (ss_hot)
      - ota2_swing
-   * - Comparator offset sigma, 4 samples at tt
-     - 2.22 mV
+   * - Race margin at 10 µV, p2d rise minus the last code line, worst of four transitions, drawn code-line load
+     - 0.981 ns (ff_hot)
+     - race
+   * - Comparator offset sigma, 24 samples at tt
+     - 1.82 mV
      - comparator
    * - Comparator decision at 10 mV
-     - 0.92 ns (ss_cold)
+     - 0.619 ns (ss_cold)
      - comparator
    * - Sampler HD2 and HD3 at -3 dBFS, 20 kHz
      - -145.0 (ss_cold) and -104.5 dBc (tt)
@@ -180,25 +180,25 @@ Layout
 
 The first integrator is drawn by a Magic script (``make layout``) from the kit's device generators and wired by coordinates. It is one cell, int1, of 483 by 643 µm. The p half is on the left and the n half is its mirror image on the right. The centre column holds the common-centroid Cs and Ci arrays with their dummy rings, the right-plate switches, ota1 with its interdigitated input pair, the output reset, the CMFB and the test-level decode. Each side column holds unit 1's sampler and DAC switch and one triple-width sampler and DAC switch for units 2 to 4, the samplers in their deep n-well.
 
-The layout has zero DRC errors (Magic and the kit's KLayout deck), matches the schematic in LVS, and is signed off with its C-only extraction in its own configuration (navsig_int1). The extracted wiring below is from signoff's extraction in the clean-clone run of commit 2ab79e9.
+The layout has zero DRC errors (Magic and the kit's KLayout deck), matches the schematic in LVS, and is signed off with its C-only extraction in its own configuration (navsig_int1). The extracted wiring below is from Magic's extraction in the clean-clone run of commit 81af6ae (navsig_int1), each net's capacitance to ground and to every other net.
 
 ========================  ========================
 Net (p / n)               Extracted wiring (fF)
 ========================  ========================
-x1p / x1n                 187 / 190
+x1p / x1n                 192 / 194
 sump / sumn               126 / 132
 rp / rn                   51 / 52
 lp1 / ln1                 67 / 67
-lp2 / ln2                 133 / 128
+plus / minus              273 / 283
+plusb / belowb            299 / 272
+lp2 / ln2                 125 / 128
 ========================  ========================
 
-The whole-core benches simulate int1's schematic with these values as lumped wire estimates, because the extraction (287 transistors, one per finger, and 1193 wiring capacitors) costs about 1.6 times as much in a whole-core run. Most of that comes from 1054 fF on the eight phase lines and 654 fF inside the samplers, which the estimates leave out and which slow the fall of p1db from 42 to 241 ps. The extracted int1 alone is simulated for the charge-transfer gain, the settling and both loop margins.
+The whole-core benches simulate int1 from the project's own extraction of this drawing, with parallel fingers merged and couplings of 1 fF and more kept (217 transistors and 579 wiring capacitors). The eight phase lines carry about 1 pF of its wiring and each code line 272 to 299 fF, so the code lines are driven by 4/8 µm inverters behind the comparators' output latches.
 
 .. image:: int1_layout.png
 
 Known limits
 ------------
-
-The core simulates at 0.97 to 2.0 s of CPU per clock cycle alone and about 1.9 s inside a sign-off, so the 2113-cycle sine record runs outside CI (``make sine``), and the whole-core benches simulate the first integrator's schematic with the extracted wiring of its analog nets lumped, not its extraction.
 
 The sampler's devices see spikes of up to 104 mV above vdd, each under 1 ns, at the clock edges. Held for 1 ns, the worst is 10 mV above vdd. At ff, 1.62 V and 85 C the DAC switch's open vcm gate leaks 2.1 nA, which moves a floating plate by 829 µV in 100 ns. The model, the test logic and its planted fault are not built yet.

@@ -401,3 +401,8 @@ convert ss_cold           64, -64                64, -64                not pair
 convert ss_hot            63, -64                64, -64                226, 158
 convert ff_hot            65, -64                65, -64                not paired, 161
 ========================  =====================  =====================  ===================
+
+Probes of the extracted int1 in the core benches
+------------------------------------------------
+
+With int1's layout key first added to navsig.toml and netlist/int1.spice as its schematic, signoff could not match the extraction, because the schematic places units 2 to 4 as m = 3 calls that the layout draws as one part (126 nets in the layout against 194 in the schematic). `signoff sim` went on with the unmatched netlist, whose inner nets then kept Magic's generated names, and startup and convert stopped on a probe with no such vector. The cell now takes the LVS netlist as its schematic, as navsig_int1 does. The project's extraction keeps generated names for the nets inside the leaves even when it matches, so the eleven probed nets are labelled on their tracks in the top cell, and the whole-core benches probe them by the flat names of the extraction (xdut.xint1.xnetwork_xdp1_refp_gate).
