@@ -142,7 +142,7 @@ Every figure here is from the clean-clone ``.ci/run`` of commit 81af6ae. The who
      - 57.98 ns (ss_hot)
      - int1_settle
    * - First integrator charge-transfer gain Cs/Ci, extracted (Magic)
-     - INT1_GAIN
+     - 0.49969 (ss_hot) to 0.49997 (ff_hot)
      - int1_gain
    * - First integrator phase margin, differential and CMFB loops, extracted
      - 71.3 (ff_hot) and 90.0 deg (ss_cold)

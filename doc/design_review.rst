@@ -55,8 +55,8 @@ R1 to R11 and S1 come from reviews of the plan before any circuit existed, worke
    * - R9
      - medium
      - The plan did not say how the rows on the extracted first integrator would see the extraction.
-     - int1 is drawn and has a configuration of kind analog of its own (navsig_int1), which runs DRC, LVS, the C-only extraction, int1_gain, int1_settle and both loop margins on the extraction at all four corners. The whole-core benches still simulate its schematic, with the extracted wiring as lumped estimates, because the extraction raises their cost by about half.
-     - navsig_int1; pending key int1_layout until the layout key is in the models configuration
+     - int1 is drawn and has a configuration of kind analog of its own (navsig_int1), which runs DRC, LVS, the C-only extraction, int1_gain, int1_settle and both loop margins on the extraction at all four corners. int1 also has its layout key in navsig.toml, so every bench there that contains it simulates the project's finger-merged extraction of the drawing.
+     - navsig_int1; convert, testmode, sine, startup, power, int1_settle and int1_loop in navsig
    * - R10
      - medium
      - Flicker noise of NMOS folding sinks at L = 1 µm gives about -81 dBFS in band, below the 80 dB row.
@@ -90,8 +90,8 @@ R1 to R11 and S1 come from reviews of the plan before any circuit existed, worke
    * - R16
      - high
      - The core cost 1.1 s of CPU a cycle alone and 2.3 to 2.5 s inside a sign-off, so the sine record sat outside CI and a 2-core machine would miss CI's time.
-     - sampler_hd runs at 20 kHz on 256 samples (2 minutes a corner against 14). The core benches drive clk through 100 Ω from 1 ns edges and force no time steps near the strobe, which halves the CPU of convert at tt (0.97 against 1.87 s a cycle). The race bench places its 20 ps runs by regula falsi (6 or 7 runs against 14, about 40 % less CPU), and the comparator, switch_ron and int1_gain benches run the shortest records that give their figures. A 2 ns clock-source edge, reltol = 2e-3, chgtol = 1e-13 and device bypass were tried and refused, abstol, trtol, Gear integration and xmu gave little, and the extraction's extra cost was traced to the real load of its phase lines and samplers. The sine record and int1's layout key still stay outside CI.
-     - CPU per cycle and the summed run time of a clean-clone sign-off in the README's benchmark table; core_speed stays open
+     - sampler_hd runs at 20 kHz on 256 samples (2 minutes a corner against 14). The core benches drive clk through 100 Ω from 1 ns edges and force no time steps near the strobe, which halves the CPU of convert at tt (0.97 against 1.87 s a cycle). The race bench places its 20 ps runs by regula falsi (6 or 7 runs against 14, about 40 % less CPU), and the comparator, switch_ron and int1_gain benches run the shortest records that give their figures. A 2 ns clock-source edge, reltol = 2e-3, chgtol = 1e-13 and device bypass were tried and refused, abstol, trtol, Gear integration and xmu gave little, and the extraction's extra cost was traced to the real load of its phase lines and samplers. The extracted core and the sine record came into CI with R22.
+     - CPU per cycle and the summed run time of a clean-clone sign-off in the README's benchmark table
    * - R17
      - medium
      - The sine estimate counts bins 5 to 8 only, which reads white noise about 4 dB optimistic and scatters over more than 10 dB from record to record.

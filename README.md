@@ -29,7 +29,6 @@ The figures below are from the clean-clone `.ci/run` of commit 81af6ae on this m
 | Cycles from a supply ramp to a settled start, int1 extracted | 13 (ss_cold) | 32 | 19 | startup |
 | First integrator settling, 1.0 V step, 0.05 %, extracted | 57.98 ns (ss_hot) | 70 ns | 12.0 ns | int1_settle |
 | First integrator phase margin, differential / CMFB, extracted | 71.3 (ff_hot) / 90.0 deg (ss_cold) | 60 deg | 11.3 / 30.0 deg | int1_loop |
-| First integrator charge-transfer gain Cs/Ci, Magic | see navsig_int1 below | 0.495 to 0.505 | | int1_gain |
 | Second integrator phase margin, differential / CMFB | 75.6 (ff_hot) / 81.6 deg (ss_cold) | 60 deg | 15.6 / 21.6 deg | int2_loop |
 | Total power at tt, int1 extracted | 0.568 mW | 1.2 mW | 0.63 mW | power |
 | Race margin, p2d rise minus the last code line at half of vdd, 10 µV, worst of four transitions, code lines loaded as drawn | 0.981 ns (ff_hot) | 0.8 ns | 0.18 ns | race |
@@ -44,9 +43,9 @@ The figures below are from the clean-clone `.ci/run` of commit 81af6ae on this m
 | vdd less the largest voltage across a sampler device | -104 mV (ss_hot) | 0 | -104 mV (open) | sampler_stress |
 | p1 fall to p2 rise; p1 fall to p1d fall | 4.82 ns (ss_cold); 0.45 ns (ff_hot) | 7.6 ns; 0.3 to 2 ns | 2.78 ns; 0.15 ns | clockgen |
 
-NAVSIG_INT1_LINE
+navsig ended SIGNOFF OPEN with 48 of 65 items passed, every failure on the pending list. navsig_int1 ended SIGNOFF PASS, with zero DRC errors, an LVS match and its rows on Magic's extraction: charge-transfer gain Cs/Ci 0.49969 (ss_hot) to 0.49997 (ff_hot) against 0.495 to 0.505, settling 58.18 ns (ss_hot), phase margins 71.3 (ff_hot) and 90.2 degrees (ss_cold). Its planted fault, a dropped via on one Ci unit, was caught by int1_gain at 0.534.
 
-The planted fault of navsig, int2's integrating capacitors crossed, was caught by int2_pm_diff in the same run. The rows of the model, the test logic and the flow are not measured yet, and `signoff/pending` lists them with sampler_stress. The crossed corners (`benches/crossed.toml`) were not run again on this commit. On commit 7f14693 every block's shortest bench met its rows there except switch_droop (829 µV at ff, 1.62 V, 85 C) and sampler_stress.
+The planted fault of navsig, int2's integrating capacitors crossed, was caught by int2_pm_diff at -104.4 degrees in the same run. The rows of the model, the test logic and the flow are not measured yet, and `signoff/pending` lists them with sampler_stress. The crossed corners (`benches/crossed.toml`) were not run again on this commit. On commit 7f14693 every block's shortest bench met its rows there except switch_droop (829 µV at ff, 1.62 V, 85 C) and sampler_stress.
 
 The sine figure comes from one 2048-point record, whose estimator scatters from record to record: on the ideal loop at -3 dBFS, 64 records that start at the same sine phase after different histories read 84.8 to 99.5 dB, median 93.1 dB (`make spread`). On the same drawn core without the solver options of the core benches, and with the CMFB's first layout change only, the record read 91.90 dB (`signoff sim`, commit d18b27f).
 
@@ -58,7 +57,7 @@ navsig simulates int1 from the project's extraction (`make extraction`), which m
 |---|---|
 | CPU a clock cycle, extracted core against the schematic core of commit c85e781 | 1.05 to 1.14 times, median 1.08 (five pairs of the 53-cycle power run at tt, each pair started together, two before, two during and one after the clean-clone run; 29.3 against 26.2 s of CPU in the last) |
 | Sine record, 2113 cycles at tt | 28.5 min (0.81 s a cycle), the longest run, started first |
-| Wall time of the clean-clone `.ci/run` | CI_WALL |
+| Wall time of the clean-clone `.ci/run` | 42.5 min, of which navsig took 30.8 min of spec runs (user CPU of the whole run 217 min) |
 | Run time of navsig's 102 deck runs, summed | 185 min, with race 72 (4 runs), testmode 43 (8 runs), sine 28.5, convert 14, int1_settle 12, comparator 5 (24 samples and 4 corners), sampler_hd 4 |
 
 The target for the core is at most 1.2 times the CPU a clock cycle of the schematic core of commit c85e781, measured side by side, because the machine's speed moves by more than two times between hours and days and only ratios of runs made at the same time hold. Magic's extraction took 2.12 times, the finger-merged extraction with every capacitance 1.59 times, the 1 fF threshold 1.40 times, and bypass with trtol = 10 brought it to 1.09 to 1.12 times in the side-by-side runs of the design notes. A solver option is kept only when no count of convert and testmode moves by more than one at any corner, every block figure moves by less than a tenth of its margin, comparator faults and DAC-level mismatches stay at zero, and the sine row is met. The race bench, which now loads its code lines with the four DAC switches and runs four transitions, takes 8 times the CPU of its old version and is the largest share of the sum.
