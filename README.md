@@ -18,7 +18,7 @@ NAVSIG is a second-order, 3-level, fully differential switched-capacitor delta-s
 
 ## Results
 
-The figures below are from the clean-clone `.ci/run` of commit 81af6ae on this machine, at the corner named. In navsig every bench that contains the first integrator (testmode, convert, sine, startup, power, int1_settle, int1_loop) simulates the project's own C-only extraction of its drawing, and every other block is simulated from its schematic. The rows marked Magic come from Magic's extraction of the same drawing in navsig_int1. signoff's table labels every row "on the schematic", including those whose int1 was extracted. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). Worst is the worst corner or mismatch sample, and the margin is its distance to the limit.
+The figures below are from the clean-clone `.ci/run` of commit 81af6ae on this machine, at the corner named. In navsig every bench that contains the first integrator (testmode, convert, sine, startup, power, int1_settle, int1_loop) simulates the project's own C-only extraction of its drawing, and every other block is simulated from its schematic. The figures of navsig_int1, below the table, come from Magic's extraction of the same drawing. signoff's table labels every row "on the schematic", including those whose int1 was extracted. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). Worst is the worst corner or mismatch sample, and the margin is its distance to the limit.
 
 | Figure | Worst (corner) | Limit | Margin | Bench |
 |---|---|---|---|---|
@@ -55,7 +55,7 @@ navsig simulates int1 from the project's extraction (`make extraction`), which m
 
 | Measure | Value |
 |---|---|
-| CPU a clock cycle, extracted core against the schematic core of commit c85e781 | 1.05 to 1.14 times, median 1.08 (five pairs of the 53-cycle power run at tt, each pair started together, two before, two during and one after the clean-clone run; 29.3 against 26.2 s of CPU in the last) |
+| CPU a clock cycle, extracted core against the schematic core of commit c85e781 | 1.05 to 1.14 times, median 1.08 (five pairs of the 53-cycle power run at tt, ngspice alone on the decks that `signoff sim` wrote, each pair started together, two just before and three during the clean-clone run; 29.3 against 26.2 s of CPU in the last) |
 | Sine record, 2113 cycles at tt | 28.5 min (0.81 s a cycle), the longest run, started first |
 | Wall time of the clean-clone `.ci/run` | 42.5 min, of which navsig took 30.8 min of spec runs (user CPU of the whole run 217 min) |
 | Run time of navsig's 102 deck runs, summed | 185 min, with race 72 (4 runs), testmode 43 (8 runs), sine 28.5, convert 14, int1_settle 12, comparator 5 (24 samples and 4 corners), sampler_hd 4 |
