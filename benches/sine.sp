@@ -14,7 +14,7 @@ rtest test_source test 1k
 rtneg tneg_source tneg 1k
 rtpos tpos_source tpos 1k
 
-.save v(clk) v(plus) v(minus) v(xdut.plusb) v(xdut.belowb) v(xdut.x2p) v(xdut.x2n) v(xdut.p2d)
+.save v(clk) v(plus) v(minus) v(xdut.x2p) v(xdut.x2n) v(xdut.p2d)
 + v(xdut.xint1.xnetwork_xdp1_refp_gate) v(xdut.xint1.xnetwork_xdp1_refn_gate) v(xdut.xint1.xnetwork_xdp1_cm_gate)
 .tran 10n {2113*period+10n}
 
@@ -43,6 +43,6 @@ let dac_mismatch_cycles = 2098*wrong_time/window_time
 print dac_mismatch_cycles
 set wr_singlescale
 set wr_vecnames
-wrdata sine_waves.txt v(clk) v(plus) v(minus) v(xdut.plusb) v(xdut.belowb)
+wrdata sine_waves.txt v(clk) v(plus) v(minus)
 .endc
 .end
