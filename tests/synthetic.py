@@ -2,6 +2,8 @@
 
 import numpy as np
 
+import bitstream
+
 PERIOD = 195.3125e-9
 VDD = 1.8
 
@@ -20,7 +22,7 @@ def code_wave(codes, delay=5e-9, edge=0.2e-9):
 
 
 # the switch gates as the core benches probe them in the flat extraction of int1
-FLAT = {gate: f"xdut.xint1.xnetwork_xdp1_{gate}" for gate in ("refp_gate", "refn_gate", "cm_gate")}
+FLAT = {short: f"xdut.xint1.{flat}" for short, flat in bitstream.GATES.items()}
 
 
 def write(path, wave):
