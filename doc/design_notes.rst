@@ -406,3 +406,8 @@ Probes of the extracted int1 in the core benches
 ------------------------------------------------
 
 With int1's layout key first added to navsig.toml and netlist/int1.spice as its schematic, signoff could not match the extraction, because the schematic places units 2 to 4 as m = 3 calls that the layout draws as one part (126 nets in the layout against 194 in the schematic). `signoff sim` went on with the unmatched netlist, whose inner nets then kept Magic's generated names, and startup and convert stopped on a probe with no such vector. The cell now takes the LVS netlist as its schematic, as navsig_int1 does. The project's extraction keeps generated names for the nets inside the leaves even when it matches, so the eleven probed nets are labelled on their tracks in the top cell, and the whole-core benches probe them by the flat names of the extraction (xdut.xint1.xnetwork_xdp1_refp_gate).
+
+Element order of the extraction
+-------------------------------
+
+Two clean-clone sign-offs of the same cells, commits 81af6ae and 547ef35, which differ only in vectors that the sine record saves, read different whole-core figures: sine 85.55 against 85.21 dB, testmode at tt -32 against -31 at -1/4 FS, +33 against +32 at ff_hot, mismatch sample 1 +2 against +1 at level 0, and int1_settle 57.98 against 57.85 ns at ss_hot. The two extractions hold the same 217 transistors and the same 579 capacitors with equal values, but Magic writes them in another order in each clone, so ngspice orders its matrix differently and rounds differently, and a tie decision can go the other way. The counts stay within one of each other and inside their rows. A sorted extraction would make the figures repeat from clone to clone. It is not done yet.

@@ -47,7 +47,7 @@ navsig ended SIGNOFF OPEN with 48 of 65 items passed, every failure on the pendi
 
 The planted fault of navsig, int2's integrating capacitors crossed, was caught by int2_pm_diff at -104.4 degrees in the same run. The rows of the model, the test logic and the flow are not measured yet, and `signoff/pending` lists them with sampler_stress. The crossed corners (`benches/crossed.toml`) were not run again on this commit. On commit 7f14693 every block's shortest bench met its rows there except switch_droop (829 µV at ff, 1.62 V, 85 C) and sampler_stress.
 
-The sine figure comes from one 2048-point record, whose estimator scatters from record to record: on the ideal loop at -3 dBFS, 64 records that start at the same sine phase after different histories read 84.8 to 99.5 dB, median 93.1 dB (`make spread`). On the same drawn core without the solver options of the core benches, and with the CMFB's first layout change only, the record read 91.90 dB (`signoff sim`, commit d18b27f).
+The sine figure comes from one 2048-point record, whose estimator scatters from record to record: on the ideal loop at -3 dBFS, 64 records that start at the same sine phase after different histories read 84.8 to 99.5 dB, median 93.1 dB (`make spread`). A second clean-clone run, of commit 547ef35 with the same cells, read 85.21 dB, and testmode moved by one count at tt, ff_hot and in one mismatch sample, because Magic writes the extraction's elements in another order in each clone (see the design notes). On the same drawn core without the solver options of the core benches, and with the CMFB's first layout change only, the record read 91.90 dB (`signoff sim`, commit d18b27f).
 
 ## Simulation cost
 
