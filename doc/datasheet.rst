@@ -201,4 +201,4 @@ The whole-core benches simulate int1 from the project's own extraction of this d
 Known limits
 ------------
 
-The sampler's devices see spikes of up to 104 mV above vdd, each under 1 ns, at the clock edges. Held for 1 ns, the worst is 10 mV above vdd. At ff, 1.62 V and 85 C the DAC switch's open vcm gate leaks 2.1 nA, which moves a floating plate by 829 µV in 100 ns. The model, the test logic and its planted fault are not built yet.
+The sampler's devices see spikes of up to 104 mV above vdd, each under 1 ns, at the clock edges. Held for 1 ns, the worst is 10 mV above vdd. At ff, 1.62 V and 85 C the DAC switch's open vcm gate leaks 2.1 nA, which moves a floating plate by 829 µV in 100 ns. In the drawn first integrator unit 1's left plate couples more to its right plate, for its size, than units 2 to 4 do, so the ±1/4 FS test levels are more than 1 % larger than a quarter of the DAC step, and a gain count taken on it misses its ±1 % limit. The model, the test logic and its planted fault are not built yet.
