@@ -416,3 +416,8 @@ Weight of unit 1 in the drawn first integrator
 ----------------------------------------------
 
 The self-test applies its ±1/4 FS level through unit 1 of each side, so the gain count reads 512 within ±1 % only if unit 1 carries a quarter of Cs within 1 %. In the project's extraction of the drawing (``make extraction`` on commit af448ba), unit 1's left plate couples 7.81 fF to its right plate on the p side (lp1 to rp) and 9.28 fF on the n side (ln1 to rn), while units 2 to 4 together couple 10.25 fF (lp2 to rp) and 9.99 fF (ln2 to rn). With 250 fF a unit, unit 1 then carries 0.253 of the four units on the p side and 0.254 on the n side. Step runs made outside the benches and not kept, on Magic's extraction of the same drawing at tt with navsig's instance line less the quantizer and each code and test level applied for one cycle, moved x1 by -0.4988 V for code +1, +0.5000 V for code -1, +0.1273 V for tpos and -0.1267 V for tneg: the test level is 1.73 % larger than a quarter of the DAC step. The same step read +0.10 % on int1's schematic and +0.18 % on the extraction less the four plate couplings. The whole core in test mode, with the level read from the count of a 128-cycle window after 16 settling cycles, corrected by x1 at the window's ends, gave +1.41 % (ss_cold, ss_hot) to +1.85 % (ff_hot), and +1.20 % in one mismatch sample at tt. At +1.7 % a gain count over 1024 cycles reads about 521, against 506.88 to 517.12. int1_gain measures Cs/Ci over all four units (0.49969 to 0.49997 in the clean-clone run of 81af6ae), and the 128-cycle test-mode rows accept ±4 counts, so neither shows the split. No fix is drawn yet. gain_count and gain_count_mismatch stay on the pending list, which, like the datasheet's known limits, says that the drawn int1 already misses them.
+
+Race bench time-out
+-------------------
+
+The clean-clone ``.ci/run`` of commit e6c909a ended SIGNOFF FAIL: the race bench had not finished at any corner after the default 30 minutes (tt was in the fine search of its last transition), so race_margin and race_reversal gave no value. The machine ran slow that day: sine took 57 minutes of wall time against 28.5 on 81af6ae, and testmode 11 minutes a corner. Since the race bench loads the code lines with the four DAC switches, it takes 8.1 times the CPU of the old bench (see Race over four transitions), which on such a day needs more than 30 minutes. The bench now sets 60 minutes. Its runs, its bracket and its rows are unchanged, and the time-out still fails a run that does not finish.
