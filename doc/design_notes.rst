@@ -420,4 +420,4 @@ The self-test applies its ±1/4 FS level through unit 1 of each side, so the gai
 Race bench time-out
 -------------------
 
-The clean-clone ``.ci/run`` of commit e6c909a ended SIGNOFF FAIL: the race bench had not finished at any corner after the default 30 minutes (tt was in the fine search of its last transition), so race_margin and race_reversal gave no value. The machine ran slow that day: sine took 57 minutes of wall time against 28.5 on 81af6ae, and testmode 11 minutes a corner. Since the race bench loads the code lines with the four DAC switches, it takes 8.1 times the CPU of the old bench (see Race over four transitions), which on such a day needs more than 30 minutes. The bench now sets 60 minutes. Its runs, its bracket and its rows are unchanged, and the time-out still fails a run that does not finish.
+The clean-clone ``.ci/run`` of commit e6c909a ended SIGNOFF FAIL: the race bench had not finished at any corner after the default 30 minutes (tt was in the fine search of its last transition), so race_margin and race_reversal gave no value. The machine ran slow that day: sine took 57 minutes of wall time against 28.5 on 81af6ae, and testmode 11 minutes a corner. Since the race bench loads the code lines with the four DAC switches, it takes 8.1 times the CPU of the old bench (see Race over four transitions), which on such a day needs more than 30 minutes. The bench now sets 60 minutes. In the clean-clone run of d6cf157, which exited 0, race took 25.4 (tt) to 33.1 minutes (ff_hot) of wall time a corner and sine 46 minutes. Its runs, its bracket and its rows are unchanged, and the time-out still fails a run that does not finish.
